@@ -1,0 +1,106 @@
+import os
+import re
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from boophase import bench
+from boophase.measures import IncompleteResult, check_bracket, phase_accuracy, trip_widths
+
+AMPLITUDE = 0.1
+HALF_BRACKET_DEG = 25.6
+HALVINGS = 9
+# steps start on rising clock edges, so the decision read at the end of a step was taken 1 ns earlier
+START = 4.54e-9
+STEP = 4e-9
+# each channel falls 90 deg after its direction angle and rises 270 deg after it
+CROSSINGS = [(channel, (45 * channel + offset) % 360) for channel in range(4) for offset in (90, 270)]
+
+DECK = """boophase trip angles of the four channels
+.include {header}
+.include {netlist}
+.include {root}/circuits/core.sp
+
+{stimulus}
+xbias iref ib_buffer_i ib_buffer_q ib_preamp ib_comparator0 ib_comparator1 ib_comparator2 ib_comparator3 ib_clock ib_converter0 ib_converter1 ib_converter2 ib_converter3 ib_converter_clock vdd 0 bias
+xbuffer_i i_p i_n bip bin ib_buffer_i vdd 0 input_buffer
+xbuffer_q q_p q_n bqp bqn ib_buffer_q vdd 0 input_buffer
+xcore bip bin bqp bqn clk_p clk_n c0p c0n c1p c1n c2p c2n c3p c3n convp convn ib_preamp ib_comparator0 ib_comparator1 ib_comparator2 ib_comparator3 ib_clock vdd 0 core
+
+* converters as the comparators' load
+xconverter0 c0p c0n d0 ib_converter0 vdd 0 cml_to_cmos
+xconverter1 c1p c1n d1 ib_converter1 vdd 0 cml_to_cmos
+xconverter2 c2p c2n d2 ib_converter2 vdd 0 cml_to_cmos
+xconverter3 c3p c3n d3 ib_converter3 vdd 0 cml_to_cmos
+xconverter_clock convp convn clk_out ib_converter_clock vdd 0 cml_to_cmos
+
+.control
+set num_threads=1
+{ratio}
+save v(c0p) v(c0n) v(c1p) v(c1n) v(c2p) v(c2n) v(c3p) v(c3n) v(i_p) v(i_n)
+{body}
+.endc
+.end
+"""
+
+
+def angle_step(angle, channel):
+    text = f"let theta = ({angle}) * pi / 180\n"
+    text += bench.step(f"{AMPLITUDE} * cos(theta)", f"{AMPLITUDE} * sin(theta)", STEP)
+    return text + f"let decision = v(c{channel}p)[last] gt v(c{channel}n)[last]\n"
+
+
+def crossing_text(index, channel, angle):
+    lines = [f"* crossing {index}: channel {channel} near {angle} deg",
+             f"let low = {angle - HALF_BRACKET_DEG}", f"let high = {angle + HALF_BRACKET_DEG}",
+             angle_step("low", channel), "let decision_low = decision",
+             angle_step("high", channel), "let decision_high = decision",
+             f'echo "bracket {index} $&decision_low $&decision_high"']
+    for _ in range(HALVINGS):
+        lines += ["let middle = (low + high) / 2", angle_step("middle", channel),
+                  "if decision eq decision_low\n  let low = middle\nelse\n  let high = middle\nend"]
+    lines += ["let trip = (low + high) / 2", f'echo "trip {index} $&trip"']
+    return "\n".join(lines)
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    body = [bench.start(START, "400n")]
+    body += [crossing_text(index, channel, angle) for index, (channel, angle) in enumerate(CROSSINGS)]
+    body += [angle_step("0", 0), "let pin = v(i_p)[last] - v(i_n)[last]", 'echo "pin_amplitude = $&pin"']
+    netlist_header, netlist = bench.header()
+    deck = DECK.format(header=netlist_header, netlist=netlist, root=bench.ROOT, stimulus=bench.STIMULUS,
+                       ratio=bench.RATIO, body="\n".join(body))
+    try:
+        output = bench.run(folder, "mismatch", deck)
+        ratio = bench.value(output, "pin_emf_ratio")
+        pin = bench.value(output, "pin_amplitude")
+    except RuntimeError as error:
+        print(f"mismatch: {error}")
+        return 1
+
+    brackets = {int(index): (float(low), float(high))
+                for index, low, high in re.findall(r"^bracket (\d+) (\S+) (\S+)$", output, re.MULTILINE)}
+    trips = {int(index): float(trip) for index, trip in re.findall(r"^trip (\d+) (\S+)$", output, re.MULTILINE)}
+    try:
+        for index in range(len(CROSSINGS)):
+            if index not in brackets or index not in trips:
+                raise IncompleteResult(f"crossing {index} has no search result")
+            check_bracket(*brackets[index])
+        widths = trip_widths([trips[index] % 360 for index in range(len(CROSSINGS))])
+    except IncompleteResult as error:
+        print(f"mismatch: incomplete, {error}")
+        return 1
+
+    print(f"pin amplitude {1000 * pin:.1f} mV, pin-to-EMF ratio {ratio:.4f}")
+    for index, (channel, angle) in enumerate(CROSSINGS):
+        print(f"channel {channel} trip near {angle:3d} deg: {trips[index] % 360:.2f} deg")
+    print("sector widths (deg): " + " ".join(f"{width:.1f}" for width in widths))
+    print(f"cases_judged = {len(trips)}")
+    print(f"pa_deg = {phase_accuracy(widths):.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

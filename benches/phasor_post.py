@@ -1,0 +1,57 @@
+import math
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from boophase.measures import IncompleteResult, code_errors, decode, phase_accuracy, sector_widths
+from boophase.waveforms import read_wrdata, rising_edges, sample_words
+
+# clock timing of benches/phasor.sp: clk_p rises mid-ramp at 0.5375 ns + k 2 ns and falls 1 ns later;
+# the decision of falling edge k is captured at the clk_out edge that follows the next rising clk_p edge
+PERIOD = 2e-9
+FIRST_RISE = 0.5375e-9
+WARM_UP = 10
+COUNTED = 200
+SAMPLE_DELAY = 1e-9
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    vdd = float(os.environ["SIGNOFF_VDD"]) if "SIGNOFF_VDD" in os.environ else 1.8
+    names = ["v(clk_out)", "v(code0)", "v(code1)", "v(code2)", "v(code3)"]
+    data = read_wrdata(folder / "phasor.dat", names)
+    time = data["time"]
+    codes = [data[name] for name in names[1:]]
+
+    edges = rising_edges(time, data["v(clk_out)"], vdd / 2)
+    words = {}
+    for edge, word in zip(edges, sample_words(time, data["v(clk_out)"], codes, vdd, SAMPLE_DELAY)):
+        decision = math.floor((edge - FIRST_RISE - PERIOD) / PERIOD)
+        words[decision] = word
+    wanted = range(WARM_UP, WARM_UP + COUNTED)
+    missing = [k for k in wanted if k not in words]
+    if missing:
+        print(f"phasor: {len(missing)} of {COUNTED} counted clocks have no captured word (first {missing[0]})")
+        return 1
+    record = [words[k] for k in wanted]
+
+    states = [decode(word) for word in record]
+    sequence = "".join("?" if state is None else str(state) for state in states)
+    (folder / "phasor_states.txt").write_text(f"phase states of the 200 counted clocks: {sequence}\n")
+    print("states: " + sequence)
+    print(f"code_errors = {code_errors(record)}")
+    print(f"cases_judged = {len(record)}")
+    try:
+        widths = sector_widths(record)
+    except IncompleteResult as error:
+        print(f"phasor: incomplete turn, {error}")
+        return 1
+    print("sector widths (deg): " + " ".join(f"{width:.1f}" for width in widths))
+    print(f"pa_deg = {phase_accuracy(widths):.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,89 @@
+"""Pieces shared by the command benches: 50 ohm sources, the clock, and one transient that a
+control-language search pauses, alters and resumes, two clocks or one clock a step."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+PERIOD = 2e-9
+# clk_p rises mid-ramp at 0.5375 ns + k 2 ns and falls 1 ns later (0.5 ns delay, 75 ps ramps)
+FIRST_FALL = 1.5375e-9
+
+STIMULUS = """vsupply vdd 0 {vdd}
+iref vdd iref 100u
+
+* 50 ohm sources at 1.1 V common mode, set by the search
+vip eip 0 dc 1.15
+vin ein 0 dc 1.05
+vqp eqp 0 dc 1.1
+vqn eqn 0 dc 1.1
+rip eip i_p 50
+rin ein i_n 50
+rqp eqp q_p 50
+rqn eqn q_n 50
+
+* 500 MHz clock, 400 mV peak differential, 60 ps 10-90 edges
+vcp ecp 0 pulse(0.9 1.3 0.5n 75p 75p 925p 2n)
+vcn ecn 0 pulse(1.3 0.9 0.5n 75p 75p 925p 2n)
+rcp ecp clk_p 50
+rcn ecn clk_n 50
+"""
+
+# pin-to-EMF ratio from the operating point, with 100 mV of EMF on I
+RATIO = """op
+let ratio = (v(i_p) - v(i_n)) / 0.1
+echo "pin_emf_ratio = $&ratio"
+set ratio = "$&ratio"
+"""
+
+STEP = """let value = 1.1 + ({i}) / $ratio / 2
+alter vip dc = $&value
+let value = 1.1 - ({i}) / $ratio / 2
+alter vin dc = $&value
+let value = 1.1 + ({q}) / $ratio / 2
+alter vqp dc = $&value
+let value = 1.1 - ({q}) / $ratio / 2
+alter vqn dc = $&value
+let stepend = stepend + {length}
+delete all
+stop when time > $&stepend
+resume
+let last = length(time) - 1
+"""
+
+
+def step(i, q, length):
+    """Control text for one step: set the pins to I and Q (volts, differential, control-language
+    expressions), run to the end of the step and leave the last time index in `last`. Comparisons
+    in these expressions must use gt and lt, because > redirects output in the control language."""
+    return STEP.format(i=i, q=q, length=length)
+
+
+def start(first_end, stop_time):
+    """Control text that opens the transient and pauses it at first_end."""
+    return f"stop when time > {first_end}\ntran 10p {stop_time}\nlet stepend = {first_end}\n"
+
+
+def header():
+    return os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+
+
+def run(folder, name, deck):
+    """Run one deck in batch mode and return its output; raise on any ngspice error."""
+    (folder / f"{name}.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+    output = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(output)
+    if result.returncode != 0 or re.search(r"^\s*Error", output, re.MULTILINE):
+        raise RuntimeError(f"ngspice failed on {name}.sp, see {name}.log")
+    return output
+
+
+def value(output, name):
+    """The number echoed as 'name = value'; raise if it is missing."""
+    found = re.findall(rf"^{re.escape(name)} = (\S+)$", output, re.MULTILINE)
+    if not found:
+        raise RuntimeError(f"{name} was not printed")
+    return float(found[-1])

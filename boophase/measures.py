@@ -1,0 +1,149 @@
+import math
+
+STATES = 8
+IDEAL_WIDTH_DEG = 360.0 / STATES
+JUDGED_STEPS = 64
+CHANNEL_EDGES = 8
+
+# bits in the order code[0], code[1], code[2], code[3]
+JOHNSON = {
+    (1, 1, 1, 0): 0,
+    (1, 1, 1, 1): 1,
+    (0, 1, 1, 1): 2,
+    (0, 0, 1, 1): 3,
+    (0, 0, 0, 1): 4,
+    (0, 0, 0, 0): 5,
+    (1, 0, 0, 0): 6,
+    (1, 1, 0, 0): 7,
+}
+
+
+class IncompleteResult(Exception):
+    """A bench result lacks a code, crossing, delay or decision needed for its figure."""
+
+
+def decode(word):
+    """Return the phase state of a four-bit word, or None for a bubble or an undecided sample."""
+    if word is None:
+        return None
+    bits = tuple(word)
+    if len(bits) != 4 or any(bit not in (0, 1) for bit in bits):
+        raise ValueError(f"a code word must hold four bits of 0 or 1, got {word!r}")
+    return JOHNSON.get(tuple(int(bit) for bit in bits))
+
+
+def _finite_values(values, count, what):
+    try:
+        numbers = [float(value) for value in values]
+    except (TypeError, ValueError) as error:
+        raise IncompleteResult(f"{what} must be numbers: {error}") from None
+    if len(numbers) != count:
+        raise IncompleteResult(f"expected exactly {count} {what}, got {len(numbers)}")
+    if not all(math.isfinite(number) for number in numbers):
+        raise IncompleteResult(f"{what} contain a value that is not finite: {numbers}")
+    return numbers
+
+
+def _state_counts(states):
+    counts = [0] * STATES
+    for state in states:
+        if state is not None:
+            counts[state] += 1
+    return counts
+
+
+def code_errors(words):
+    """Count bubbles, steps other than 0 or +1 state, and states never seen.
+
+    Steps are taken between consecutive valid samples in record order, with bubbles
+    skipped over. The record is not closed on itself, so no step is taken from the last
+    sample back to the first.
+    """
+    states = [decode(word) for word in words]
+    valid = [state for state in states if state is not None]
+    bubbles = len(states) - len(valid)
+
+    bad_steps = sum(
+        1 for previous, current in zip(valid, valid[1:])
+        if (current - previous) % STATES not in (0, 1)
+    )
+
+    missing = sum(1 for count in _state_counts(valid) if count == 0)
+    return bubbles + bad_steps + missing
+
+
+def sector_widths(words, step_deg=1.8):
+    """Width in degrees of each of the eight states over one phasor turn."""
+    counts = _state_counts(decode(word) for word in words)
+    missing = [state for state, count in enumerate(counts) if count == 0]
+    if missing:
+        raise IncompleteResult(f"states never seen in the record: {missing}")
+    return [count * step_deg for count in counts]
+
+
+def phase_accuracy(widths):
+    """Largest deviation in degrees of a sector width from 45 deg."""
+    widths = _finite_values(widths, STATES, "sector widths")
+    return max(abs(width - IDEAL_WIDTH_DEG) for width in widths)
+
+
+def code_density(words):
+    """Fraction of the record spent in each state, bubbles included in the length."""
+    states = [decode(word) for word in words]
+    if not states:
+        raise IncompleteResult("the record is empty")
+    return [count / len(states) for count in _state_counts(states)]
+
+
+def trip_widths(trip_angles):
+    """Sector widths in degrees from the eight channel trip angles.
+
+    The widths start at the smallest angle (modulo 360) and run upward around the circle,
+    the last one closing through 360 deg.
+    """
+    angles = sorted(angle % 360.0 for angle in _finite_values(trip_angles, CHANNEL_EDGES, "trip angles"))
+    widths = [upper - lower for lower, upper in zip(angles, angles[1:])]
+    widths.append(angles[0] + 360.0 - angles[-1])
+    return widths
+
+
+def check_bracket(decision_low, decision_high):
+    """Raise IncompleteResult when a search bracket holds the same decision at both ends."""
+    if decision_low == decision_high:
+        raise IncompleteResult(
+            f"search is not bracketed: decision {decision_low!r} at both ends"
+        )
+
+
+def emf_amplitude(pin_amplitude, ratio):
+    """Source EMF that gives the wanted pin amplitude through the measured termination ratio."""
+    pin_amplitude = float(pin_amplitude)
+    ratio = float(ratio)
+    if not math.isfinite(pin_amplitude) or pin_amplitude < 0:
+        raise ValueError(f"pin amplitude must be finite and not negative, got {pin_amplitude}")
+    if not (0.0 < ratio <= 1.0):
+        raise ValueError(f"termination ratio must lie in (0, 1], got {ratio}")
+    return pin_amplitude / ratio
+
+
+def skew_ps(delays_ps):
+    """Spread in ps of the eight clock-edge-to-decision delays."""
+    delays = _finite_values(delays_ps, CHANNEL_EDGES, "decision delays")
+    return max(delays) - min(delays)
+
+
+def _decisions(values, what):
+    values = list(values)
+    if len(values) != JUDGED_STEPS:
+        raise IncompleteResult(f"expected exactly {JUDGED_STEPS} {what} decisions, got {len(values)}")
+    for value in values:
+        if value is None or value not in (0, 1):
+            raise IncompleteResult(f"{what} decisions must be 0 or 1, got {value!r}")
+    return [int(value) for value in values]
+
+
+def wrong_decisions(expected, observed):
+    """Number of judged steps whose observed decision differs from the expected one."""
+    expected = _decisions(expected, "expected")
+    observed = _decisions(observed, "observed")
+    return sum(1 for want, got in zip(expected, observed) if want != got)

@@ -1,0 +1,126 @@
+import math
+from pathlib import Path
+
+import numpy as np
+
+HIGH_FRACTION = 0.9
+LOW_FRACTION = 0.1
+
+
+class WrdataError(ValueError):
+    """An ngspice wrdata file that cannot be read as a complete, ordered record."""
+
+
+def read_wrdata(path, names):
+    """Read named vectors from an ngspice wrdata file written with wr_singlescale and wr_vecnames.
+
+    Returns a dict of numpy arrays keyed by the requested names, plus "time" for the
+    first column.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise FileNotFoundError(f"wrdata file not found: {path}")
+
+    with path.open() as stream:
+        lines = [(number, line.split()) for number, line in enumerate(stream, start=1)]
+
+    # comment lines ahead of the header are skipped, ngspice itself writes none
+    rows = [(number, fields) for number, fields in lines if fields]
+    while rows and rows[0][1][0].startswith("#"):
+        rows.pop(0)
+    if not rows:
+        raise WrdataError(f"{path}: no header line")
+
+    header_line, header = rows[0]
+    if _is_number(header[0]):
+        raise WrdataError(f"{path}:{header_line}: expected a header of vector names (set wr_vecnames)")
+    for name in names:
+        if header.count(name) != 1:
+            found = "missing" if name not in header else "repeated"
+            raise WrdataError(f"{path}: vector {name!r} is {found} in the header {header}")
+
+    data = []
+    for number, fields in rows[1:]:
+        if len(fields) != len(header):
+            raise WrdataError(
+                f"{path}:{number}: row has {len(fields)} fields, the header has {len(header)}"
+            )
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise WrdataError(f"{path}:{number}: field that is not a number in {fields}") from None
+        if not all(math.isfinite(value) for value in values):
+            raise WrdataError(f"{path}:{number}: value that is not finite in {fields}")
+        data.append(values)
+
+    if len(data) < 2:
+        raise WrdataError(f"{path}: {len(data)} data rows, at least two are needed")
+    table = np.array(data)
+
+    time = table[:, 0]
+    steps = np.diff(time)
+    if np.any(steps <= 0):
+        index = int(np.argmax(steps <= 0)) + 1
+        raise WrdataError(f"{path}: time does not increase at data row {index + 1} ({time[index]})")
+
+    result = {"time": time}
+    for name in names:
+        result[name] = table[:, header.index(name)]
+    return result
+
+
+def _is_number(text):
+    try:
+        float(text)
+    except ValueError:
+        return False
+    return True
+
+
+def _trace(time, signal):
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if time.ndim != 1 or signal.shape != time.shape:
+        raise ValueError(f"time {time.shape} and signal {signal.shape} must be 1-D of equal length")
+    return time, signal
+
+
+def rising_edges(time, signal, threshold):
+    """Times at which the signal rises through the threshold, linearly interpolated."""
+    time, signal = _trace(time, signal)
+    below = signal < threshold
+    starts = np.flatnonzero(below[:-1] & ~below[1:])
+
+    t0, t1 = time[starts], time[starts + 1]
+    v0, v1 = signal[starts], signal[starts + 1]
+    return t0 + (threshold - v0) * (t1 - t0) / (v1 - v0)
+
+
+def sample_words(time, clock, codes, vdd, delay):
+    """Four-bit words taken at each rising clock edge plus the delay.
+
+    codes holds the waveforms of code[0] to code[3] in that order. A word is None when
+    any bit lies between 10 % and 90 % of vdd at the sampling time.
+    """
+    if len(codes) != 4:
+        raise ValueError(f"expected four code waveforms, got {len(codes)}")
+    time, clock = _trace(time, clock)
+    levels = [_trace(time, code)[1] for code in codes]
+
+    # sampling points past either end of the record are dropped, so the caller must check
+    # the number of words against the number of clocks it expected
+    instants = rising_edges(time, clock, vdd / 2) + delay
+    instants = instants[(instants >= time[0]) & (instants <= time[-1])]
+
+    high = HIGH_FRACTION * vdd
+    low = LOW_FRACTION * vdd
+    sampled = [np.interp(instants, time, level) for level in levels]
+
+    words = []
+    for index in range(len(instants)):
+        values = [trace[index] for trace in sampled]
+        if all(value > high or value < low for value in values):
+            words.append(tuple(int(value > high) for value in values))
+        else:
+            words.append(None)
+    return words

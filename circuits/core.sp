@@ -1,0 +1,24 @@
+.subckt core bip bin bqp bqn clk_p clk_n c0p c0n c1p c1n c2p c2n c3p c3n convp convn ib_preamp ib_comparator0 ib_comparator1 ib_comparator2 ib_comparator3 ib_clock vdd vss
+xpreamp bip bin bqp bqn o0p o0n o1p o1n o2p o2n o3p o3n ib_preamp vdd vss preamp
+
+xcomparator0 o0p o0n latchp latchn c0p c0n ib_comparator0 vdd vss comparator
+xcomparator1 o1p o1n latchp latchn c1p c1n ib_comparator1 vdd vss comparator
+xcomparator2 o2p o2n latchp latchn c2p c2n ib_comparator2 vdd vss comparator
+xcomparator3 o3p o3n latchp latchn c3p c3n ib_comparator3 vdd vss comparator
+
+xclock clk_p clk_n latchp latchn convp convn ib_clock vdd vss clock_buffer
+
+* estimated routes until the core is drawn, 2 fF/um^2
+* gain stage to comparator, 10 fF a net
+xw0p o0p vss sky130_fd_pr__cap_mim_m3_1 w=2.24 l=2.24
+xw0n o0n vss sky130_fd_pr__cap_mim_m3_1 w=2.24 l=2.24
+xw1p o1p vss sky130_fd_pr__cap_mim_m3_1 w=2.24 l=2.24
+xw1n o1n vss sky130_fd_pr__cap_mim_m3_1 w=2.24 l=2.24
+xw2p o2p vss sky130_fd_pr__cap_mim_m3_1 w=2.24 l=2.24
+xw2n o2n vss sky130_fd_pr__cap_mim_m3_1 w=2.24 l=2.24
+xw3p o3p vss sky130_fd_pr__cap_mim_m3_1 w=2.24 l=2.24
+xw3n o3n vss sky130_fd_pr__cap_mim_m3_1 w=2.24 l=2.24
+* four equal clock routes from the centre, 30 fF a side
+xwlp latchp vss sky130_fd_pr__cap_mim_m3_1 w=3.87 l=3.87
+xwln latchn vss sky130_fd_pr__cap_mim_m3_1 w=3.87 l=3.87
+.ends core

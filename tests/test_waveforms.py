@@ -1,0 +1,182 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from boophase.waveforms import WrdataError, read_wrdata, rising_edges, sample_words
+
+CASES = Path(__file__).parent / "cases"
+CODES = ["v(code0)", "v(code1)", "v(code2)", "v(code3)"]
+NAMES = ["v(clk)"] + CODES
+VDD = 1.8
+NS = 1e-9
+
+
+@pytest.fixture
+def record():
+    return read_wrdata(CASES / "wrdata_codes.txt", NAMES)
+
+
+def sample(record, delay):
+    return sample_words(record["time"], record["v(clk)"], [record[name] for name in CODES], VDD, delay)
+
+
+# reading wrdata files
+
+def test_read_record(record):
+    assert set(record) == {"time", *NAMES}
+    assert all(len(values) == 1201 for values in record.values())
+    assert record["time"][0] == 0.0
+    assert record["time"][-1] == pytest.approx(12 * NS)
+    assert record["v(clk)"].max() == pytest.approx(VDD)
+    assert record["v(code3)"][0] == 0.0
+    assert record["v(code2)"][0] == pytest.approx(VDD)
+
+
+def test_read_subset_of_columns():
+    record = read_wrdata(CASES / "wrdata_codes.txt", ["v(code1)"])
+    assert set(record) == {"time", "v(code1)"}
+
+
+def test_missing_file():
+    with pytest.raises(FileNotFoundError, match="wrdata_absent.txt"):
+        read_wrdata(CASES / "wrdata_absent.txt", NAMES)
+
+
+def test_missing_name():
+    with pytest.raises(WrdataError, match=r"v\(code4\)"):
+        read_wrdata(CASES / "wrdata_codes.txt", ["v(code4)"])
+
+
+def test_missing_column():
+    path = CASES / "wrdata_missing_column.txt"
+    with pytest.raises(WrdataError, match=r"v\(code2\)"):
+        read_wrdata(path, NAMES)
+    record = read_wrdata(path, ["v(clk)", "v(code3)"])
+    assert record["v(code3)"][0] == 0.0
+
+
+@pytest.mark.parametrize(
+    "name, message",
+    [
+        ("wrdata_truncated.txt", "3 fields"),
+        ("wrdata_garbled.txt", "not a number"),
+        ("wrdata_one_row.txt", "at least two"),
+        ("wrdata_repeated_time.txt", "does not increase"),
+        ("wrdata_no_header.txt", "header"),
+    ],
+)
+def test_damaged_file_fails(name, message):
+    with pytest.raises(WrdataError, match=message):
+        read_wrdata(CASES / name, NAMES)
+
+
+def test_format_error_is_value_error():
+    assert issubclass(WrdataError, ValueError)
+
+
+# edges
+
+def test_clock_edges(record):
+    edges = rising_edges(record["time"], record["v(clk)"], VDD / 2)
+    assert edges / NS == pytest.approx([0.5, 2.5, 4.5, 6.5, 8.5, 10.5])
+
+
+def test_edges_follow_threshold(record):
+    # 100 ps ramps, so a quarter of vdd is crossed 25 ps before the midpoint
+    edges = rising_edges(record["time"], record["v(clk)"], VDD / 4)
+    assert edges / NS == pytest.approx([0.475, 2.475, 4.475, 6.475, 8.475, 10.475])
+
+
+def test_edges_are_interpolated():
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    signal = np.array([0.0, 2.0, 2.0, 0.0, 1.0])
+    assert rising_edges(time, signal, 0.5) == pytest.approx([0.25, 3.5])
+    assert rising_edges(time, signal, 1.5) == pytest.approx([0.75])
+
+
+def test_falling_signal_has_no_rising_edge():
+    time = np.linspace(0.0, 1.0, 11)
+    assert len(rising_edges(time, 1.0 - time, 0.5)) == 0
+
+
+def test_edges_need_matching_lengths():
+    with pytest.raises(ValueError):
+        rising_edges(np.arange(4.0), np.arange(5.0), 0.5)
+
+
+# sampled words
+
+def test_words_after_rising_edges(record):
+    assert sample(record, 0.2 * NS) == [
+        (1, 1, 1, 0),
+        (1, 1, 1, 1),
+        (0, 1, 1, 1),
+        None,
+        (0, 0, 1, 1),
+        None,
+    ]
+
+
+def test_words_follow_delay(record):
+    # a delay past the falling edge reads the next clock's levels
+    assert sample(record, 1.2 * NS) == [
+        (1, 1, 1, 1),
+        (0, 1, 1, 1),
+        None,
+        (0, 0, 1, 1),
+        None,
+        None,
+    ]
+
+
+def test_sample_past_record_is_dropped(record):
+    assert len(sample(record, 1.6 * NS)) == 5
+
+
+def step_record(level_fraction, vdd):
+    time = np.array([0.0, 1.0, 1.1, 3.0, 3.1, 4.0])
+    clock = np.array([0.0, 0.0, vdd, vdd, 0.0, 0.0])
+    code = np.array([0.0, 0.0, 0.0, 0.0, level_fraction * vdd, level_fraction * vdd])
+    high = np.full_like(time, vdd)
+    return time, clock, [code, high, high, high]
+
+
+@pytest.mark.parametrize(
+    "fraction, word",
+    [
+        (0.95, (1, 1, 1, 1)),
+        (0.85, None),
+        (0.5, None),
+        (0.15, None),
+        (0.05, (0, 1, 1, 1)),
+    ],
+)
+@pytest.mark.parametrize("vdd", [1.8, 3.3])
+def test_level_decisions(fraction, word, vdd):
+    time, clock, codes = step_record(fraction, vdd)
+    assert sample_words(time, clock, codes, vdd, 2.5) == [word]
+
+
+def test_sampling_starts_at_half_vdd():
+    # slow clock edge crossing vdd/2 at 1.5, code switching at 3.0
+    time = np.array([0.0, 1.0, 2.0, 3.0, 3.01, 4.0])
+    clock = np.array([0.0, 0.0, VDD, VDD, VDD, VDD])
+    code = np.array([0.0, 0.0, 0.0, 0.0, VDD, VDD])
+    high = np.full_like(time, VDD)
+    codes = [code, high, high, high]
+    assert sample_words(time, clock, codes, VDD, 1.45) == [(0, 1, 1, 1)]
+    assert sample_words(time, clock, codes, VDD, 1.55) == [(1, 1, 1, 1)]
+
+
+def test_negative_delay_reads_before_edge():
+    time, clock, codes = step_record(0.95, VDD)
+    assert sample_words(time, clock, codes, VDD, 2.5) == [(1, 1, 1, 1)]
+    assert sample_words(time, clock, codes, VDD, 1.5) == [(0, 1, 1, 1)]
+    codes[0] = codes[0][::-1].copy()
+    assert sample_words(time, clock, codes, VDD, -0.5) == [(1, 1, 1, 1)]
+
+
+def test_four_code_waveforms_needed(record):
+    with pytest.raises(ValueError):
+        sample_words(record["time"], record["v(clk)"], [record[name] for name in CODES[:3]], VDD, 0.0)
