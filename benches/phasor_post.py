@@ -43,11 +43,13 @@ def main():
     print("states: " + sequence)
     print(f"code_errors = {code_errors(record)}")
     print(f"cases_judged = {len(record)}")
+    # code_errors above is judged over the whole record, missing states included; without all
+    # eight states there are no sector widths, so pa_deg is left unprinted and its rows fail
     try:
         widths = sector_widths(record)
     except IncompleteResult as error:
-        print(f"phasor: incomplete turn, {error}")
-        return 1
+        print(f"phasor: no phase accuracy, {error}")
+        return 0
     print("sector widths (deg): " + " ".join(f"{width:.1f}" for width in widths))
     print(f"pa_deg = {phase_accuracy(widths):.2f}")
     return 0

@@ -6,7 +6,8 @@ vsupply vdd 0 {vdd}
 iref vdd iref 100u
 xbias iref ib_buffer_i ib_buffer_q ib_preamp ib_comparator0 ib_comparator1 ib_comparator2 ib_comparator3 ib_clock ib_converter0 ib_converter1 ib_converter2 ib_converter3 ib_converter_clock vdd 0 bias
 
-* phasor angle in degrees as a dc sweep, 50 ohm sources at 1.1 V common mode
+* phasor angle in degrees as a dc sweep, 50 ohm sources at 1.1 V common mode;
+* the sweep grid is offset by 0.125 deg so that no crossing falls on a grid point
 vangle angle 0 0
 bip eip 0 v=1.1 + emf/2*cos(v(angle)*pi/180)
 bin ein 0 v=1.1 - emf/2*cos(v(angle)*pi/180)
@@ -37,7 +38,7 @@ set emf_600 = "$&emf_600"
 
 alterparam emf = $emf_100
 reset
-dc vangle 0 360 0.25
+dc vangle 0.125 360.125 0.25
 let c0 = v(xpreamp.s0p) - v(xpreamp.s0n)
 let c1 = v(xpreamp.s1p) - v(xpreamp.s1n)
 let c2 = v(xpreamp.s2p) - v(xpreamp.s2n)
@@ -48,7 +49,7 @@ wrdata slope_100.dat c0 c1 c2 c3 pin_i pin_q
 
 alterparam emf = $emf_600
 reset
-dc vangle 0 360 0.25
+dc vangle 0.125 360.125 0.25
 let c0 = v(xpreamp.s0p) - v(xpreamp.s0n)
 let c1 = v(xpreamp.s1p) - v(xpreamp.s1n)
 let c2 = v(xpreamp.s2p) - v(xpreamp.s2n)

@@ -15,9 +15,10 @@ xrlp vdd outp vss sky130_fd_pr__res_high_po w=2.85 l=2.3
 xrln vdd outn vss sky130_fd_pr__res_high_po w=2.85 l=2.3
 
 * split tail, 0.75 mA a side, 15 times the diode
-xm3 sp ibias vss vss sky130_fd_pr__nfet_01v8 w=60 l=0.5 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06
-xm4 sn ibias vss vss sky130_fd_pr__nfet_01v8 w=60 l=0.5 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06
+* tail mismatch flows through the degeneration as offset, so 240 um^2 a device
+xm3 sp ibias vss vss sky130_fd_pr__nfet_01v8 w=240 l=1 nf=24 ad=34.8 as=37.7 pd=247 ps=267.5
+xm4 sn ibias vss vss sky130_fd_pr__nfet_01v8 w=240 l=1 nf=24 ad=34.8 as=37.7 pd=247 ps=267.5
 
 * reference diode, 50 uA
-xm5 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm5 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 .ends input_buffer

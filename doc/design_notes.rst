@@ -32,3 +32,24 @@ taken after the operating point was not found once the dc sweep or transient had
 alterparam received an empty value. The benches copy such values into control variables with set,
 which outlive the plot. In the same control language ">" redirects output, so comparisons are
 written with gt.
+
+Bias currents 30 % low at the slow corners
+------------------------------------------
+
+The first bias block mirrored iref into a pfet_01v8 diode of 10/1 um. That diode needed a
+source-gate voltage of about 1.5 V at tt, which pulled the nmos mirror below it into triode: every
+block received 45 uA instead of 50 uA at tt and 32 uA at ss_cold, and the whole circuit drew 9.5 mA
+at ss_cold against 13 mA at tt. The pmos diode and outputs are now pfet_01v8_lvt at a quarter of the
+current density, which gives 49 to 53 uA over the four corners.
+
+Phase accuracy over mismatch: tail mismatch through the degeneration
+--------------------------------------------------------------------
+
+The first unit pairs and the input buffer had split tails with the degeneration resistor between
+the sources. A mismatch between the two tail currents then flows through the degeneration and
+appears as input offset, about (delta I / 2) (R + 2 / gm), which for 12 um^2 tails at 0.15 mA is
+near 8 mV at the pins. The mismatch bench over the 20 seeds gave a worst PA of 21.3 deg, with five
+samples above 14 deg. The unit pairs now have one shared tail with 500 ohm from each source to it,
+so the tail current carries no offset, and a wider pair (24/0.5 um) for a unit gain of 0.72, which
+also lowers the offset of the gain stage and comparator referred to the pins. The input buffer keeps
+its split tail for headroom, with tails of 240/1 um.
