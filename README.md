@@ -97,7 +97,8 @@ codes, eight timed crossings, 64 judged decisions, bracketed searches) and other
 
 The CPU times above are the wall times of single-thread runs while eight ran at once, in the run
 named under Results. That run took 17 min for the rows and 4 min for the planted fault on the
-machine's 8 cores. CI_WALL
+machine's 8 cores. `bash .ci/run` in a fresh clone of commit 243d19d took 26.5 min of wall time (21.6 min for the rows and
+4.5 min for the planted fault, the rest for set-up and the tests), with the same figures.
 
 ## Layout of the project
 
