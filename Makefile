@@ -2,10 +2,11 @@ CONFIG := signoff/boophase.toml
 CORNER ?= tt
 VENV := build/venv
 PYTHON_BASE ?= /usr/bin/python3
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup test phasor slope mismatch decision signoff
+.PHONY: setup test layout phasor slope mismatch offsets decision range crossings signoff
 
 setup: $(VENV)/ready
 
@@ -17,13 +18,25 @@ $(VENV)/ready: pyproject.toml
 test: setup
 	python3 -m pytest -q
 
+# the drawn core and its blocks, build/layout/*.gds
+layout:
+	$(LAYOUT_PYTHON) layout/core.py
+
 # the phasor turn at one corner, with the code sequence of the 100 mV run
-phasor: setup
+phasor: setup layout
 	signoff sim $(CONFIG) phasor --corner $(CORNER)
 	cat build/signoff/boophase.sim.phasor/spec/phasor/$(CORNER)_amp_0.1/phasor_states.txt
 
-slope mismatch decision: setup
+slope mismatch offsets decision: setup layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
-signoff: setup
+# the ends of the input range at the slow and fast corners, outside CI
+range: setup layout
+	signoff sim $(CONFIG) phasor --corner ss_hot,ss_cold,ff_cold --at amp=0.03,0.6 --out build/range
+
+# the crossings of the ranges that the locked corners leave out, outside CI
+crossings: setup
+	signoff sim benches/crossings.toml headroom phasor decision --out build/crossings
+
+signoff: setup layout
 	signoff run $(CONFIG)

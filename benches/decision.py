@@ -9,7 +9,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from boophase import bench
-from boophase.measures import IncompleteResult, check_bracket, skew_ps, wrong_decisions
+from boophase.measures import IncompleteResult, check_bracket, check_pin_amplitude, skew_ps, wrong_decisions
 from boophase.waveforms import read_wrdata, rising_edges
 
 HALF_BRACKET = 12.8e-3
@@ -26,7 +26,6 @@ REPEATS = 8
 DECK = """boophase decision timing and 1 mV decisions
 .include {header}
 .include {netlist}
-.include {root}/circuits/core.sp
 .include {root}/circuits/boophase.sp
 
 {stimulus}
@@ -136,6 +135,7 @@ def main():
     expected = []
     observed = []
     try:
+        check_pin_amplitude(pin, FULL_SCALE)
         for channel in range(4):
             if channel not in brackets or channel not in trips:
                 raise IncompleteResult(f"channel {channel} has no trip search result")

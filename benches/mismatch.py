@@ -6,7 +6,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from boophase import bench
-from boophase.measures import IncompleteResult, check_bracket, phase_accuracy, trip_widths
+from boophase.measures import IncompleteResult, check_bracket, check_pin_amplitude, phase_accuracy, trip_widths
 
 AMPLITUDE = 0.1
 HALF_BRACKET_DEG = 25.6
@@ -20,7 +20,6 @@ CROSSINGS = [(channel, (45 * channel + offset) % 360) for channel in range(4) fo
 DECK = """boophase trip angles of the four channels
 .include {header}
 .include {netlist}
-.include {root}/circuits/core.sp
 
 {stimulus}
 xbias iref ib_buffer_i ib_buffer_q ib_preamp ib_comparator0 ib_comparator1 ib_comparator2 ib_comparator3 ib_clock ib_converter0 ib_converter1 ib_converter2 ib_converter3 ib_converter_clock vdd 0 bias
@@ -84,6 +83,7 @@ def main():
                 for index, low, high in re.findall(r"^bracket (\d+) (\S+) (\S+)$", output, re.MULTILINE)}
     trips = {int(index): float(trip) for index, trip in re.findall(r"^trip (\d+) (\S+)$", output, re.MULTILINE)}
     try:
+        check_pin_amplitude(pin, AMPLITUDE)
         for index in range(len(CROSSINGS)):
             if index not in brackets or index not in trips:
                 raise IncompleteResult(f"crossing {index} has no search result")

@@ -1,5 +1,4 @@
 boophase rotating phasor, one turn in 200 clocks
-.include circuits/core.sp
 .include circuits/boophase.sp
 
 .param amp=0.1
@@ -60,7 +59,7 @@ alterparam emf = $emf_new
 reset
 
 save v(clk_out) v(code0) v(code1) v(code2) v(code3) v(i_p) v(i_n) v(q_p) v(q_n) v(vdd) v(par_t0) vsupply#branch
-tran 5p 424n
+tran 5p 424n 0 20p
 let t0 = v(par_t0)[0] * 1e-9
 let t1 = t0 + 400e-9
 meas tran supply_current avg i(vsupply) from=$&t0 to=$&t1

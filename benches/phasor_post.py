@@ -1,11 +1,12 @@
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from boophase.measures import IncompleteResult, code_errors, decode, phase_accuracy, sector_widths
+from boophase.measures import IncompleteResult, check_pin_amplitude, code_errors, decode, phase_accuracy, sector_widths
 from boophase.waveforms import read_wrdata, rising_edges, sample_words
 
 # clock timing of benches/phasor.sp: clk_p rises mid-ramp at 0.5375 ns + k 2 ns and falls 1 ns later;
@@ -20,6 +21,12 @@ SAMPLE_DELAY = 1e-9
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ["SIGNOFF_VDD"]) if "SIGNOFF_VDD" in os.environ else 1.8
+    reached = re.findall(r"^pin_amplitude_mv = (\S+)$", (folder / "run.log").read_text(), re.MULTILINE)
+    try:
+        check_pin_amplitude(float(reached[-1]) / 1000 if reached else math.nan, float(os.environ["SIGNOFF_AMP"]))
+    except IncompleteResult as error:
+        print(f"phasor: {error}")
+        return 1
     names = ["v(clk_out)", "v(code0)", "v(code1)", "v(code2)", "v(code3)"]
     data = read_wrdata(folder / "phasor.dat", names)
     time = data["time"]

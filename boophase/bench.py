@@ -11,14 +11,23 @@ PERIOD = 2e-9
 # clk_p rises mid-ramp at 0.5375 ns + k 2 ns and falls 1 ns later (0.5 ns delay, 75 ps ramps)
 FIRST_FALL = 1.5375e-9
 
-STIMULUS = """vsupply vdd 0 {vdd}
+RAMP = 75e-12
+
+STIMULUS = """vsupply vdd 0 {{vdd}}
 iref vdd iref 100u
 
-* 50 ohm sources at 1.1 V common mode, set by the search
-vip eip 0 dc 1.15
-vin ein 0 dc 1.05
-vqp eqp 0 dc 1.1
-vqn eqn 0 dc 1.1
+* 50 ohm sources at 1.1 V common mode. Each differential EMF ramps in 75 ps (60 ps 10-90)
+* from its last level to the one the search sets, starting at the time held on ramp_at.
+vi_from i_from 0 dc 0.1
+vi_to i_to 0 dc 0.1
+vq_from q_from 0 dc 0
+vq_to q_to 0 dc 0
+vramp_at ramp_at 0 dc 0
+bramp ramp 0 v=min(1, max(0, (time - v(ramp_at)) / {ramp}))
+bip eip 0 v=1.1 + (v(i_from) + (v(i_to) - v(i_from)) * v(ramp)) / 2
+bin ein 0 v=1.1 - (v(i_from) + (v(i_to) - v(i_from)) * v(ramp)) / 2
+bqp eqp 0 v=1.1 + (v(q_from) + (v(q_to) - v(q_from)) * v(ramp)) / 2
+bqn eqn 0 v=1.1 - (v(q_from) + (v(q_to) - v(q_from)) * v(ramp)) / 2
 rip eip i_p 50
 rin ein i_n 50
 rqp eqp q_p 50
@@ -29,23 +38,27 @@ vcp ecp 0 pulse(0.9 1.3 0.5n 75p 75p 925p 2n)
 vcn ecn 0 pulse(1.3 0.9 0.5n 75p 75p 925p 2n)
 rcp ecp clk_p 50
 rcn ecn clk_n 50
-"""
+""".format(ramp=RAMP)
 
 # pin-to-EMF ratio from the operating point, with 100 mV of EMF on I
 RATIO = """op
 let ratio = (v(i_p) - v(i_n)) / 0.1
 echo "pin_emf_ratio = $&ratio"
 set ratio = "$&ratio"
+set emf_i = 0.1
+set emf_q = 0
 """
 
-STEP = """let value = 1.1 + ({i}) / $ratio / 2
-alter vip dc = $&value
-let value = 1.1 - ({i}) / $ratio / 2
-alter vin dc = $&value
-let value = 1.1 + ({q}) / $ratio / 2
-alter vqp dc = $&value
-let value = 1.1 - ({q}) / $ratio / 2
-alter vqn dc = $&value
+STEP = """let now = time[length(time) - 1]
+alter vramp_at dc = $&now
+alter vi_from dc = $emf_i
+alter vq_from dc = $emf_q
+let emf = ({i}) / $ratio
+set emf_i = "$&emf"
+let emf = ({q}) / $ratio
+set emf_q = "$&emf"
+alter vi_to dc = $emf_i
+alter vq_to dc = $emf_q
 let stepend = stepend + {length}
 delete all
 stop when time > $&stepend
@@ -55,7 +68,7 @@ let last = length(time) - 1
 
 
 def step(i, q, length):
-    """Control text for one step: set the pins to I and Q (volts, differential, control-language
+    """Control text for one step: ramp the pins to I and Q (volts, differential, control-language
     expressions), run to the end of the step and leave the last time index in `last`. Comparisons
     in these expressions must use gt and lt, because > redirects output in the control language."""
     return STEP.format(i=i, q=q, length=length)

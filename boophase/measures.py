@@ -115,15 +115,29 @@ def check_bracket(decision_low, decision_high):
         )
 
 
-def emf_amplitude(pin_amplitude, ratio):
-    """Source EMF that gives the wanted pin amplitude through the measured termination ratio."""
-    pin_amplitude = float(pin_amplitude)
-    ratio = float(ratio)
-    if not math.isfinite(pin_amplitude) or pin_amplitude < 0:
-        raise ValueError(f"pin amplitude must be finite and not negative, got {pin_amplitude}")
-    if not (0.0 < ratio <= 1.0):
-        raise ValueError(f"termination ratio must lie in (0, 1], got {ratio}")
-    return pin_amplitude / ratio
+def check_pin_amplitude(pin_amplitude, target, tolerance=0.02):
+    """Raise IncompleteResult unless the pin amplitude a bench reached lies within tolerance of its target."""
+    pin_amplitude, target = float(pin_amplitude), float(target)
+    if not math.isfinite(pin_amplitude) or not target > 0:
+        raise IncompleteResult(f"pin amplitude {pin_amplitude} against target {target} can't be judged")
+    if abs(pin_amplitude / target - 1.0) > tolerance:
+        raise IncompleteResult(f"pin amplitude {pin_amplitude:.6g} V misses its target {target:.6g} V by more than {tolerance:.0%}")
+
+
+def offset_trip_angles(offsets, amplitude):
+    """The eight trip angles in degrees of four channels with input-referred offsets (volts) at a phasor amplitude.
+
+    Channel k looks along 45 k deg and decides 1 while its projection exceeds its offset, so it falls
+    near 45 k + 90 deg and rises near 45 k + 270 deg.
+    """
+    offsets = _finite_values(offsets, CHANNEL_EDGES // 2, "channel offsets")
+    if not amplitude > max(abs(offset) for offset in offsets):
+        raise IncompleteResult(f"an offset of {offsets} V never crosses a phasor of {amplitude} V")
+    angles = []
+    for channel, offset in enumerate(offsets):
+        shift = math.degrees(math.asin(offset / amplitude))
+        angles += [(45 * channel + 90 - shift) % 360.0, (45 * channel + 270 + shift) % 360.0]
+    return angles
 
 
 def skew_ps(delays_ps):

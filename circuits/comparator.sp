@@ -6,14 +6,15 @@ xm15 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=6 ad=3.48 as=4.64
 
 * master latch
 * 667 ohm, 0.4 V swing a side at 0.6 mA
-xr1 vdd masterp vss sky130_fd_pr__res_high_po w=1.41 l=1.69
-xr2 vdd mastern vss sky130_fd_pr__res_high_po w=1.41 l=1.69
-* input pair, 16 um for a tracking gain near 2
-xm1 mastern inp sourcein vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-xm2 masterp inn sourcein vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-* cross pair, half the input width to keep the latch nodes light
-xm3 mastern masterp sourcecross vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-xm4 masterp mastern sourcecross vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+* 2.85 um wide: at 1.41 um the contact heads gave 3 mV of offset at the comparator input
+xr1 vdd masterp vss sky130_fd_pr__res_high_po w=2.85 l=4.59
+xr2 vdd mastern vss sky130_fd_pr__res_high_po w=2.85 l=4.59
+* input pair, W/L 107 for a tracking gain near 2, L 0.3 and 9.6 um^2 for 1.3 mV of offset
+xm1 mastern inp sourcein vss sky130_fd_pr__nfet_01v8 w=32 l=0.3 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
+xm2 masterp inn sourcein vss sky130_fd_pr__nfet_01v8 w=32 l=0.3 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
+* cross pair, half the input width to keep the latch nodes light, same length for matching
+xm3 mastern masterp sourcecross vss sky130_fd_pr__nfet_01v8 w=16 l=0.3 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+xm4 masterp mastern sourcecross vss sky130_fd_pr__nfet_01v8 w=16 l=0.3 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 * clock pair, 14 um keeps the tail 0.15 V above vdsat at ss_hot
 xm5 sourcein clkp tailmaster vss sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16
 xm6 sourcecross clkn tailmaster vss sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16

@@ -8,17 +8,4 @@ xcomparator3 o3p o3n latchp latchn c3p c3n ib_comparator3 vdd vss comparator
 
 xclock clk_p clk_n latchp latchn convp convn ib_clock vdd vss clock_buffer
 
-* estimated routes until the core is drawn, 2 fF/um^2
-* gain stage to comparator, 10 fF a net
-xw0p o0p vss sky130_fd_pr__cap_mim_m3_1 w=2.24 l=2.24
-xw0n o0n vss sky130_fd_pr__cap_mim_m3_1 w=2.24 l=2.24
-xw1p o1p vss sky130_fd_pr__cap_mim_m3_1 w=2.24 l=2.24
-xw1n o1n vss sky130_fd_pr__cap_mim_m3_1 w=2.24 l=2.24
-xw2p o2p vss sky130_fd_pr__cap_mim_m3_1 w=2.24 l=2.24
-xw2n o2n vss sky130_fd_pr__cap_mim_m3_1 w=2.24 l=2.24
-xw3p o3p vss sky130_fd_pr__cap_mim_m3_1 w=2.24 l=2.24
-xw3n o3n vss sky130_fd_pr__cap_mim_m3_1 w=2.24 l=2.24
-* four equal clock routes from the centre, 30 fF a side
-xwlp latchp vss sky130_fd_pr__cap_mim_m3_1 w=3.87 l=3.87
-xwln latchn vss sky130_fd_pr__cap_mim_m3_1 w=3.87 l=3.87
 .ends core

@@ -11,7 +11,8 @@ from boophase.measures import (
     code_density,
     code_errors,
     decode,
-    emf_amplitude,
+    check_pin_amplitude,
+    offset_trip_angles,
     phase_accuracy,
     sector_widths,
     skew_ps,
@@ -278,27 +279,59 @@ def test_unbracketed_search(low, high):
         check_bracket(low, high)
 
 
-# source amplitude
+# pin amplitude reached by a bench
 
-@pytest.mark.parametrize(
-    "pin, ratio, emf",
-    [(0.1, 0.5, 0.2), (0.03, 1.0, 0.03), (0.6, 0.48, 1.25), (0.0, 0.5, 0.0)],
-)
-def test_emf_amplitude(pin, ratio, emf):
-    assert emf_amplitude(pin, ratio) == pytest.approx(emf)
+@pytest.mark.parametrize("pin, target", [(0.1, 0.1), (0.0995, 0.1), (0.6105, 0.6), (0.0297, 0.03)])
+def test_pin_amplitude_on_target(pin, target):
+    assert check_pin_amplitude(pin, target) is None
 
 
-@pytest.mark.parametrize("ratio", [0.0, -0.5, 1.01, 2.0, math.nan, math.inf])
-def test_emf_rejects_ratio(ratio):
-    with pytest.raises(ValueError):
-        emf_amplitude(0.1, ratio)
+@pytest.mark.parametrize("pin, target", [(0.05, 0.1), (0.2, 0.1), (0.0969, 0.1), (0.1031, 0.1), (-0.1, 0.1)])
+def test_pin_amplitude_off_target(pin, target):
+    with pytest.raises(IncompleteResult):
+        check_pin_amplitude(pin, target)
 
 
-def test_emf_rejects_pin_amplitude():
-    with pytest.raises(ValueError):
-        emf_amplitude(math.nan, 0.5)
-    with pytest.raises(ValueError):
-        emf_amplitude(-0.1, 0.5)
+@pytest.mark.parametrize("pin, target", [(math.nan, 0.1), (0.1, 0.0), ("garbled", 0.1)])
+def test_pin_amplitude_unreadable(pin, target):
+    with pytest.raises((IncompleteResult, ValueError)):
+        check_pin_amplitude(pin, target)
+
+
+# trip angles from channel offsets
+
+def test_offsets_of_zero_give_the_ideal_sectors():
+    angles = offset_trip_angles([0, 0, 0, 0], 0.1)
+    assert sorted(angles) == pytest.approx([0, 45, 90, 135, 180, 225, 270, 315])
+    assert phase_accuracy(trip_widths(angles)) == pytest.approx(0)
+
+
+def test_positive_offset_narrows_the_high_half():
+    # channel 0 decides 1 from 270 to 90 deg; 5 mV of offset at 100 mV trims asin(0.05) from each end
+    angles = offset_trip_angles([0.005, 0, 0, 0], 0.1)
+    shift = math.degrees(math.asin(0.05))
+    assert angles[0] == pytest.approx(90 - shift)
+    assert angles[1] == pytest.approx(270 + shift)
+    assert phase_accuracy(trip_widths(angles)) == pytest.approx(shift)
+
+
+@pytest.mark.parametrize("offsets", [[0.002, -0.004, 0, 0], [-0.004, 0.002, 0, 0]])
+def test_worst_offset_sets_accuracy_in_either_order(offsets):
+    accuracy = phase_accuracy(trip_widths(offset_trip_angles(offsets, 0.1)))
+    # the sector between the two channels' crossings takes both shifts
+    assert accuracy == pytest.approx(math.degrees(math.asin(0.02)) + math.degrees(math.asin(0.04)))
+
+
+def test_offset_angles_scale_with_amplitude():
+    small = offset_trip_angles([0.003, 0, 0, 0], 0.03)
+    large = offset_trip_angles([0.003, 0, 0, 0], 0.3)
+    assert 90 - small[0] == pytest.approx(10 * (90 - large[0]), rel=0.01)
+
+
+@pytest.mark.parametrize("offsets", [[0, 0, 0], [0, 0, 0, 0, 0], [0, math.nan, 0, 0], [0.2, 0, 0, 0]])
+def test_offsets_incomplete_or_out_of_range(offsets):
+    with pytest.raises(IncompleteResult):
+        offset_trip_angles(offsets, 0.1)
 
 
 # decision bench

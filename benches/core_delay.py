@@ -1,0 +1,115 @@
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from boophase import bench
+from boophase.measures import IncompleteResult, skew_ps
+
+OVERDRIVE = 10e-3
+# steps change 0.35 ns after a falling clock edge, with 75 ps ramps
+FIRST_STEP = bench.FIRST_FALL + 0.35e-9
+RAMP = 75e-12
+# per channel: settle low, step high (rising decision), step low (falling decision), hold
+PATTERN = [-1, 1, -1, -1]
+
+DECK = """boophase core, clock-edge-to-decision delay of each channel at 10 mV
+.include {header}
+.include {netlist}
+
+vsupply vdd 0 {{vdd}}
+
+* the bias block's 50 uA mirror outputs
+ipreamp vdd ib_preamp 50u
+icomparator0 vdd ib_comparator0 50u
+icomparator1 vdd ib_comparator1 50u
+icomparator2 vdd ib_comparator2 50u
+icomparator3 vdd ib_comparator3 50u
+iclock vdd ib_clock 50u
+
+* the input buffers' outputs: 405 ohm at vdd - 0.3 V, stepped along each channel's direction
+vcommon common 0 {{vdd - 0.3}}
+vip eip common pwl({i_plus})
+vin ein common pwl({i_minus})
+vqp eqp common pwl({q_plus})
+vqn eqn common pwl({q_minus})
+rip eip bip 405
+rin ein bin 405
+rqp eqp bqp 405
+rqn eqn bqn 405
+
+* 500 MHz clock, 400 mV peak differential, 60 ps 10-90 edges
+vcp ecp 0 pulse(0.9 1.3 0.5n 75p 75p 925p 2n)
+vcn ecn 0 pulse(1.3 0.9 0.5n 75p 75p 925p 2n)
+rcp ecp clk_p 50
+rcn ecn clk_n 50
+
+xcore bip bin bqp bqn clk_p clk_n c0p c0n c1p c1n c2p c2n c3p c3n convp convn ib_preamp ib_comparator0 ib_comparator1 ib_comparator2 ib_comparator3 ib_clock vdd 0 core
+
+* the converters' input pairs, 2/0.15 um, on each output
+{loads}
+
+.control
+set num_threads=1
+tran 5p {stop} 0 20p
+let clock = v(clk_p) - v(clk_n)
+{measures}
+.endc
+.end
+"""
+
+
+def waveform(levels, scale):
+    """PWL points that hold each step's level and ramp between them (the source's side of half a pair)."""
+    points = [(0.0, levels[0])]
+    for index, level in enumerate(levels[1:], start=1):
+        start = FIRST_STEP + (index - 1) * bench.PERIOD
+        points += [(start, levels[index - 1]), (start + RAMP, level)]
+    return " ".join(f"{time:.4g} {scale * value:.6g}" for time, value in points)
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    header, netlist = bench.header()
+    i_levels, q_levels, measures = [0.0], [0.0], []
+    for channel in range(4):
+        angle = math.radians(45 * channel)
+        for position, sign in enumerate(PATTERN):
+            i_levels.append(sign * OVERDRIVE * math.cos(angle))
+            q_levels.append(sign * OVERDRIVE * math.sin(angle))
+            if position in (1, 2):
+                # level n ramps in 0.35 ns after falling edge n - 1 and is sampled by falling edge n
+                sample = bench.FIRST_FALL + (len(i_levels) - 1) * bench.PERIOD
+                edge = "rise" if sign > 0 else "fall"
+                measures += [f"meas tran clock{channel}{edge} when clock = 0 fall = 1 from = {sample - 0.2e-9:.4g}",
+                             f"meas tran output{channel}{edge} when output{channel} = 0 {edge} = 1 from = {sample - 0.2e-9:.4g}",
+                             f"let delay = output{channel}{edge} - clock{channel}{edge}",
+                             f'echo "delay {channel} {edge} $&delay"']
+    stop = FIRST_STEP + len(i_levels) * bench.PERIOD
+    outputs = [f"let output{channel} = v(c{channel}p) - v(c{channel}n)" for channel in range(4)]
+    loads = "\n".join(f"xload{channel}{side} 0 c{channel}{side} 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58"
+                      for channel in range(4) for side in "pn")
+    deck = DECK.format(header=header, netlist=netlist, i_plus=waveform(i_levels, 0.5), i_minus=waveform(i_levels, -0.5),
+                       q_plus=waveform(q_levels, 0.5), q_minus=waveform(q_levels, -0.5), loads=loads,
+                       stop=f"{stop:.4g}", measures="\n".join(outputs + measures))
+    try:
+        output = bench.run(folder, "core_delay", deck)
+        found = re.findall(r"^delay (\d) (rise|fall) (\S+)$", output, re.MULTILINE)
+        delays = [1e12 * float(delay) for _, _, delay in found]
+        if any(not 0 < delay < 1000 for delay in delays):
+            raise IncompleteResult(f"a decision delay lies outside 0 to 1000 ps: {delays}")
+        skew = skew_ps(delays)
+    except (RuntimeError, ValueError, IncompleteResult) as error:
+        print(f"core_delay: {error}")
+        return 1
+    print("clock to decision (ps), rising and falling by channel: " + " ".join(f"{delay:.0f}" for delay in delays))
+    print(f"timed_crossings = {len(delays)}")
+    print(f"skew_ps = {skew:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
