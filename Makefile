@@ -6,7 +6,7 @@ LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup test layout phasor slope mismatch offsets decision range crossings signoff
+.PHONY: setup test layout phasor slope mismatch offsets decision range crossings mismatch-extracted signoff
 
 setup: $(VENV)/ready
 
@@ -35,8 +35,14 @@ range: setup layout
 	signoff sim $(CONFIG) phasor --corner ss_hot,ss_cold,ff_cold --at amp=0.03,0.6 --out build/range
 
 # the crossings of the ranges that the locked corners leave out, outside CI
+CROSSINGS := ss_cold_typ,ff_hot_low_supply,ss_cold_passives_low,ff_hot_passives_high
 crossings: setup
-	signoff sim benches/crossings.toml headroom phasor decision --out build/crossings
+	signoff sim benches/crossings.toml headroom --out build/crossings_headroom
+	signoff sim benches/crossings.toml phasor decision --corner $(CROSSINGS) --out build/crossings
+
+# the mismatch samples on the extracted core, outside CI
+mismatch-extracted: setup layout
+	signoff sim benches/extracted.toml mismatch --out build/mismatch_extracted
 
 signoff: setup layout
 	signoff run $(CONFIG)

@@ -111,16 +111,22 @@ def main():
             group, _, _, role = GROUPS[int(index)]
             worst[group, role][phase].append((float(margin), abs(float(current))))
     print(f"{'block':28s} {'devices':12s} {'clock high':>11s} {'clock low':>11s}  (vds - vdsat in V, conducting devices)")
-    least = []
+    # the plan holds every tail 0.1 V above saturation; clock pairs may switch in triode, and a
+    # converter's pair leaves saturation by design when its mirror pulls the output low
+    tails, pairs = [], []
     for (group, role), phases in worst.items():
         cells = []
         for phase in ("clock high", "clock low"):
             largest = max(current for _, current in phases[phase])
             cells.append(min(margin for margin, current in phases[phase] if current >= CONDUCTING * largest))
-        least += cells
+        if role == "tail":
+            tails += cells
+        elif "pair" in role and role != "clock pair" and not group.startswith("converter"):
+            pairs += cells
         print(f"{group:28s} {role:12s} {cells[0]:11.3f} {cells[1]:11.3f}")
     print(f"pin_amplitude_mv = {1e3 * bench.value(output, 'pin_amplitude'):.1f}")
-    print(f"least_margin_v = {min(least):.3f}")
+    print(f"least_tail_margin_v = {min(tails):.3f}")
+    print(f"least_pair_margin_v = {min(pairs):.3f}")
     return 0
 
 

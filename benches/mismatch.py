@@ -20,6 +20,7 @@ CROSSINGS = [(channel, (45 * channel + offset) % 360) for channel in range(4) fo
 DECK = """boophase trip angles of the four channels
 .include {header}
 .include {netlist}
+{core}
 
 {stimulus}
 xbias iref ib_buffer_i ib_buffer_q ib_preamp ib_comparator0 ib_comparator1 ib_comparator2 ib_comparator3 ib_clock ib_converter0 ib_converter1 ib_converter2 ib_converter3 ib_converter_clock vdd 0 bias
@@ -69,7 +70,10 @@ def main():
     body += [crossing_text(index, channel, angle) for index, (channel, angle) in enumerate(CROSSINGS)]
     body += [angle_step("0", 0), "let pin = v(i_p)[last] - v(i_n)[last]", 'echo "pin_amplitude = $&pin"']
     netlist_header, netlist = bench.header()
-    deck = DECK.format(header=netlist_header, netlist=netlist, root=bench.ROOT, stimulus=bench.STIMULUS,
+    # the sign-off run simulates the core's schematic here, because the extracted core takes four
+    # times as long (benches/extracted.toml runs it, outside CI)
+    core = "" if "--extracted" in sys.argv else f".include {bench.ROOT}/circuits/core.sp"
+    deck = DECK.format(header=netlist_header, netlist=netlist, core=core, root=bench.ROOT, stimulus=bench.STIMULUS,
                        ratio=bench.RATIO, body="\n".join(body))
     try:
         output = bench.run(folder, "mismatch", deck)

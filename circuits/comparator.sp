@@ -9,9 +9,11 @@ xm15 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=6 ad=3.48 as=4.64
 * 2.85 um wide: at 1.41 um the contact heads gave 3 mV of offset at the comparator input
 xr1 vdd masterp vss sky130_fd_pr__res_high_po w=2.85 l=4.59
 xr2 vdd mastern vss sky130_fd_pr__res_high_po w=2.85 l=4.59
-* input pair, W/L 107 for a tracking gain near 2, L 0.3 and 9.6 um^2 for 1.3 mV of offset
-xm1 mastern inp sourcein vss sky130_fd_pr__nfet_01v8 w=32 l=0.3 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
-xm2 masterp inn sourcein vss sky130_fd_pr__nfet_01v8 w=32 l=0.3 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
+* input pair, 16 um for a tracking gain near 2
+* kept at L 0.15: at 32/0.3 its gate load on the gain stage left the combined channels'
+* 1 mV decisions after full scale wrong at ss_hot once the drawn core's wiring was added
+xm1 mastern inp sourcein vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+xm2 masterp inn sourcein vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 * cross pair, half the input width to keep the latch nodes light, same length for matching
 xm3 mastern masterp sourcecross vss sky130_fd_pr__nfet_01v8 w=16 l=0.3 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 xm4 masterp mastern sourcecross vss sky130_fd_pr__nfet_01v8 w=16 l=0.3 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74

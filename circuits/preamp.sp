@@ -69,30 +69,31 @@ xrl2n vdd s2n vss sky130_fd_pr__res_high_po w=5.73 l=13.49
 xrl3p vdd s3p vss sky130_fd_pr__res_high_po w=5.73 l=13.49
 xrl3n vdd s3n vss sky130_fd_pr__res_high_po w=5.73 l=13.49
 
-* gain stages after the sum, 1.68 kohm loads for a gain of 3.5, 20 um^2 devices for 1 mV of offset
-* at twice the width the sum nodes settled too slowly for 1 mV decisions after full scale at ss_hot
-* loads 2.85 um wide, where the heads add 1 % of mismatch at 1.41 um
+* gain stages after the sum, 0.45 mA into 1.12 kohm loads for a gain of 3.2
+* the current sets the output pole: at 0.3 mA into 1.68 kohm the outputs were 1 mV short of settled
+* 1.65 ns after a 600 mV step at ss_hot, once the drawn core's wiring was added
+* 20 um^2 pairs for 1 mV of offset, loads 2.85 um wide where the heads add 1 % of mismatch at 1.41 um
 xmg0a o0n s0p g0 vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 xmg0b o0p s0n g0 vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
-xmgt0 g0 ibias vss vss sky130_fd_pr__nfet_01v8 w=48 l=0.5 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
-xrg0p vdd o0p vss sky130_fd_pr__res_high_po w=2.85 l=13.47
-xrg0n vdd o0n vss sky130_fd_pr__res_high_po w=2.85 l=13.47
+xmgt0 g0 ibias vss vss sky130_fd_pr__nfet_01v8 w=72 l=0.5 nf=12 ad=10.44 as=12.18 pd=75.48 ps=88.06
+xrg0p vdd o0p vss sky130_fd_pr__res_high_po w=2.85 l=8.56
+xrg0n vdd o0n vss sky130_fd_pr__res_high_po w=2.85 l=8.56
 xmg1a o1n s1p g1 vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 xmg1b o1p s1n g1 vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
-xmgt1 g1 ibias vss vss sky130_fd_pr__nfet_01v8 w=48 l=0.5 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
-xrg1p vdd o1p vss sky130_fd_pr__res_high_po w=2.85 l=13.47
-xrg1n vdd o1n vss sky130_fd_pr__res_high_po w=2.85 l=13.47
+xmgt1 g1 ibias vss vss sky130_fd_pr__nfet_01v8 w=72 l=0.5 nf=12 ad=10.44 as=12.18 pd=75.48 ps=88.06
+xrg1p vdd o1p vss sky130_fd_pr__res_high_po w=2.85 l=8.56
+xrg1n vdd o1n vss sky130_fd_pr__res_high_po w=2.85 l=8.56
 xmg2a o2n s2p g2 vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 xmg2b o2p s2n g2 vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
-xmgt2 g2 ibias vss vss sky130_fd_pr__nfet_01v8 w=48 l=0.5 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
-xrg2p vdd o2p vss sky130_fd_pr__res_high_po w=2.85 l=13.47
-xrg2n vdd o2n vss sky130_fd_pr__res_high_po w=2.85 l=13.47
+xmgt2 g2 ibias vss vss sky130_fd_pr__nfet_01v8 w=72 l=0.5 nf=12 ad=10.44 as=12.18 pd=75.48 ps=88.06
+xrg2p vdd o2p vss sky130_fd_pr__res_high_po w=2.85 l=8.56
+xrg2n vdd o2n vss sky130_fd_pr__res_high_po w=2.85 l=8.56
 xmg3a o3n s3p g3 vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 xmg3b o3p s3n g3 vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
-xmgt3 g3 ibias vss vss sky130_fd_pr__nfet_01v8 w=48 l=0.5 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
-xrg3p vdd o3p vss sky130_fd_pr__res_high_po w=2.85 l=13.47
-xrg3n vdd o3n vss sky130_fd_pr__res_high_po w=2.85 l=13.47
+xmgt3 g3 ibias vss vss sky130_fd_pr__nfet_01v8 w=72 l=0.5 nf=12 ad=10.44 as=12.18 pd=75.48 ps=88.06
+xrg3p vdd o3p vss sky130_fd_pr__res_high_po w=2.85 l=8.56
+xrg3n vdd o3n vss sky130_fd_pr__res_high_po w=2.85 l=8.56
 
-* reference diode, 50 uA; every tail is 6 times it, wide for 0.1 V of margin at ss_hot
+* reference diode, 50 uA; unit tails are 6 times it and gain-stage tails 9 times, wide for 0.1 V of margin at ss_hot
 xmd ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 .ends preamp

@@ -58,3 +58,114 @@ sweep of the buffers and preamplifier at tt), which
 also lowers the offset of the gain stage and comparator referred to the pins. The input buffer keeps
 its split tail for headroom, with tails of 240/1 um. The sign-off run of commit 44eb11d then gave a
 worst PA of 12.7 deg over the same seeds (schematic).
+
+Phase accuracy over mismatch: where the offset came from
+--------------------------------------------------------
+
+The sign-off run of commit 8da1195 met pa_mismatch with 12.7 deg against 14, but 7 of its 20
+samples exceeded 10 deg. The offsets bench (benches/offsets.py) now splits each channel's
+input-referred offset at the pins into the steps of its zero crossing along the chain: input
+buffer, unit pairs with the shared loads, gain stage, and the comparator's own trip point found by
+successive approximation and divided by the measured gain ahead of it. Because ngspice draws the
+mismatch of a sample in the order the instances are expanded, two benches with the same seed do
+not see the same devices, so the breakdown is statistical (sigma over the samples), never sample
+by sample.
+
+A dc block run outside the project (the buffers and preamplifier swept along each channel's
+direction over seeds 1 to 20, on the circuits of commit 8da1195) gave these sigmas at the pins, in
+mV for channels 0 to 3: input buffer 9.7, 7.5, 4.9 and 7.9; unit pairs and loads 2.8, 3.2, 3.0 and
+3.3; gain stage 1.6, 1.6, 1.3 and 2.0. Repeated with the transistor mismatch switched off, and
+then with the resistor mismatch switched off, it showed the input buffer's 405 ohm loads as the
+largest single source: at 2.85 um the contact heads of res_high_po vary by 6.3 % over the square
+root of the width, about 4.5 ohm a head, and at 0.75 mA each ohm of load mismatch is about 1 mV at
+the pins. The same bench on the comparator alone (24 seeds, the comparator of commit 8da1195) gave
+8.6 to 11.4 mV at the comparator input, shared by its 1.41 um loads, its 16/0.15 input pair and
+its 8/0.15 cross pair in about equal parts.
+
+The fixes, in the circuit now:
+
+- input buffer loads: two 5.73 um strips a side (w 5.73, l 12.99) in place of one 2.85 um strip,
+- input buffer tails 480/2 um with a 32/2 um diode (four times the area at the same density),
+- unit-pair degeneration and shared loads at 5.73 um, gain-stage loads at 2.85 um,
+- comparator master loads at 2.85 um (l 4.59), input pair 32/0.3 and cross pair 16/0.3 um, whose
+  longer channel also removes the short-channel growth of the threshold mismatch.
+
+The offsets bench over the 20 samples (``signoff sim signoff/boophase.toml mismatch offsets
+--samples 20`` on the circuits of commit afda597, schematic) then gave these sigmas at the pins:
+
+.. list-table::
+   :header-rows: 1
+
+   * - channel
+     - buffer
+     - pairs and loads
+     - gain stage
+     - comparator
+     - total (mV)
+   * - 0 (I)
+     - 2.36
+     - 2.01
+     - 0.96
+     - 0.74
+     - 3.67
+   * - 1 (I+Q)
+     - 2.49
+     - 2.87
+     - 1.66
+     - 1.21
+     - 5.86
+   * - 2 (Q)
+     - 1.88
+     - 2.19
+     - 0.86
+     - 0.71
+     - 3.20
+   * - 3 (Q-I)
+     - 1.70
+     - 2.25
+     - 1.62
+     - 1.07
+     - 2.84
+
+The comparator's own offset fell to 3.0 to 3.6 mV sigma at its input. The combined channels
+(1 and 3) see each unit pair through cos 45 deg, so their pair and gain-stage shares are about
+1.4 times those of channels 0 and 2. Channel 1's total is raised by one sample at 17.2 mV. The same
+run gave a worst trip-angle PA of 7.2 deg (sample 13) over the 20 samples.
+
+Three attempts were recorded against the 10 deg margin row (pa_mismatch_margin):
+
+1. the resistor and buffer-tail changes with the gain-stage pair doubled to 80/0.5 um: worst PA 9.8
+   deg (sample 7) on the samples of a ``signoff sim`` of the mismatch bench, but every 1 mV
+   decision after a full-scale one was wrong at ss_hot (next entry),
+2. the same with the comparator changes: still 64 wrong decisions at ss_hot,
+3. the gain-stage pair back at 40/0.5 um (eight 5 um fingers): 0 wrong decisions at ss_hot and
+   ss_cold and a worst PA of 7.2 deg, the circuit now.
+
+Doubled gain-stage pair broke the 1 mV decisions
+------------------------------------------------
+
+With the gain-stage pair at 80/0.5 um, the decision bench at ss_hot counted 64 wrong decisions of
+64: each 1 mV decision repeated the full-scale decision before it. Runs at ss_hot that reverted
+one change at a time (the buffer loads, the buffer tails, the comparator, the gain stage) showed
+that only the gain stage mattered. Its doubled gate capacitance on the 838 ohm sum nodes, with
+the Miller capacitance of a stage that saturates on a 600 mV step, leaves the sum nodes short of
+settling 1.65 ns after the step. The pair is back at 40/0.5 um, drawn as eight 5 um fingers.
+
+Ideal steps in the command benches
+----------------------------------
+
+The command benches stepped their sources with ``alter ... dc``, so each step's edge was set only
+by the 50 ohm source and the pin capacitance. Each differential EMF now ramps linearly in 75 ps
+(60 ps 10 to 90 %) from its last level to the new one, through a behavioural source ahead of the
+50 ohm source resistors, starting at the time the search pauses. The first version kept the
+levels in vectors made with let, which belong to the plot of the operating point and are lost
+once the transient starts; they are control variables now, as for the pin-to-EMF ratio.
+
+Core assembly
+-------------
+
+Two faults of the first core assembly were found by the core's LVS. The preamplifier bias and the
+inner comparators' bias routes ran over the clock buffer's latch ports, whose via stacks reach
+met3, and shorted them; the comparators were moved out and the preamplifier bias drops in the
+gap beside the buffer. The supply rails ran to their straps without vias, because the via loop
+sat outside the loop over the rails, so each block's loads formed a net of their own.

@@ -2,9 +2,10 @@ Design review
 =============
 
 The plan of boophase was reviewed before design work by reading and hand calculation, and the plan
-was changed for each finding below. A second reading of the plan gave cases C1 to C3. This table
-keeps each finding with its failing case, its fix in the design and the bench or test that covers
-it. "Open" means that the covering part is not built yet, and the item stands in signoff/pending.
+was changed for each finding below. A second reading of the plan gave cases C1 to C3. Runs of the
+first whole circuit gave findings M1 to M7. This table keeps each finding with its failing case,
+its fix in the design and the bench or test that covers it. "Open" means that the covering part is
+not built yet, and the item stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -31,8 +32,9 @@ it. "Open" means that the covering part is not built yet, and the item stands in
      - serious
      - Each bench measures the pin-to-EMF ratio at its operating point in the same run, sets its
        EMF from it and prints the pin amplitude that it reached.
-     - phasor, slope, mismatch and decision benches (pin_emf_ratio and the printed pin
-       amplitude); tests of emf_amplitude in tests/test_measures.py
+     - the phasor, mismatch and decision benches fail a run whose pin amplitude misses its
+       target by more than 2 % (check_pin_amplitude, with its tests in tests/test_measures.py);
+       the slope bench prints its ratio only
    * - R3
      - With a fixed iref, every I R drop on res_high_po grows by 1.20 at ss_hot, so a clock high
        level of vdd - 0.4 V leaves the master tail 0.03 V above saturation.
@@ -96,3 +98,61 @@ it. "Open" means that the covering part is not built yet, and the item stands in
        non-zero when the decision does not change between them, and halves nine times to 0.1
        deg.
      - mismatch bench; test of check_bracket
+   * - M1
+     - The sign-off run of commit 8da1195 gave channel offsets of 6.2 to 11.2 mV sigma at the pins
+       against the plan's 3.8 mV, a worst PA of 12.7 deg over the 20 samples, and 7 samples above
+       10 deg. The input buffer's 2.85 um loads (contact-head mismatch at 0.75 mA) and the
+       comparator's 1.41 um loads and L 0.15 pairs were the largest sources.
+     - serious
+     - Wider poly in every load and degeneration resistor, input buffer tails of 480/2 um, and
+       comparator pairs at L 0.3 um. Three attempts are recorded in the design notes.
+     - pa_mismatch and the stretch row pa_mismatch_margin (10 deg) on the mismatch bench; the
+       offsets bench and its stretch rows offset0_sigma to offset3_sigma
+   * - M2
+     - At the 600 mV peak the input buffer's low-side tail has no margin: vds - vdsat of 0.000 V at
+       ss_hot and 0.034 V at ff 125 C with high passives (headroom bench), against the plan's
+       0.1 V. The crossings do not move, because the channels cross where that buffer is near its
+       balance.
+     - minor
+     - None yet. The tail density would have to fall further, which costs tail capacitance at
+       the degenerated sources and settling after full scale.
+     - open: the headroom bench of benches/crossings.toml (make crossings), doc/crossings.rst,
+       and a row in signoff/pending
+   * - M3
+     - The command benches stepped their sources with alter, so each step's edge was set only by
+       the 50 ohm source and the pin capacitance.
+     - minor
+     - Each EMF ramps in 75 ps (60 ps 10 to 90 %) ahead of the 50 ohm source resistors.
+     - mismatch, offsets and decision benches, every sign-off run
+   * - M4
+     - boophase.measures.emf_amplitude served no bench, yet its tests were named as the cover of
+       R2.
+     - minor
+     - emf_amplitude is removed. The benches check the pin amplitude they reached instead.
+     - R2 above
+   * - M5
+     - ``tran 5p 424n`` held the phasor run to 5 ps steps (ngspice caps the step at the print
+       step), and CI took 21.6 min for the rows before any layout or extraction.
+     - minor
+     - The phasor transient takes steps of up to 20 ps. At tt and both 30 mV and 100 mV the 200
+       states were the same as with 5 ps and power moved by under 0.01 %, for 55 s of CPU time in
+       place of 139 s at 100 mV. The mismatch bench runs on the core's schematic in CI, because
+       each sample takes about 10 CPU minutes on the extracted core against 2.7.
+     - the CPU table in README.md; benches/extracted.toml (make mismatch-extracted) for the
+       extracted samples
+   * - M6
+     - The drawn core's wiring (35 to 39 fF on each sum node, 22 fF inside the preamplifier and
+       the routes on each gain-stage output) left the gain-stage outputs short of settling 1.65 ns
+       after a 600 mV step, and all 64 decisions at 1 mV were wrong at ss_hot and ss_cold on the
+       extracted core. Schematic runs with 40 fF on the sum nodes or 25 fF on the gain outputs
+       gave 32 wrong decisions.
+     - serious
+     - The gain stages run at 0.45 mA into 1.12 kohm loads, which gives the same swing with two
+       thirds of the output time constant.
+     - decision_1mv at ss_hot and ss_cold on the extracted core
+   * - M7
+     - With the larger comparator input pair the capture setup window at ss_hot fell to
+       0.343 ns, below the plan's 0.5 ns margin (no row binds it).
+     - minor
+     - None: the window still exceeds the capture flip-flop's setup time.
+     - capture_setup_window_ns printed by the decision bench at every corner

@@ -8,8 +8,8 @@ import devices as dev  # noqa: E402
 
 # schematic sizes (w and l in um) and the fingers drawn for each device
 SIZES = {
-    "xm1": (32, 0.3, 4),
-    "xm2": (32, 0.3, 4),
+    "xm1": (16, 0.15, 4),
+    "xm2": (16, 0.15, 4),
     "xm3": (16, 0.3, 4),
     "xm4": (16, 0.3, 4),
     "xm5": (14, 0.15, 2),
@@ -42,7 +42,8 @@ ROW_GAP = 0.5
 TAIL_GAP = 0.3
 PAD_GAP = 0.3
 CENTRE_GAP = 0.6
-LOADS_GAP = 1.6
+LOADS_GAP = 0.35
+SLAVE_GAP = 0.75
 
 
 def sizes(first, second=None):
@@ -91,8 +92,8 @@ def track(cell, x, low, high, width=TRACK):
     return box(cell, "met2", x - width / 2, low - 0.16, x + width / 2, high + 0.16)
 
 
-def line(cell, left, right, y, height=0.3, layer="met1"):
-    return box(cell, layer, left, y - height / 2, right, y + height / 2)
+def line(cell, left, right, y, height=0.3):
+    return box(cell, "met1", left, y - height / 2, right, y + height / 2)
 
 
 def pad_via(cell, pad):
@@ -137,15 +138,16 @@ def draw(layout, name="comparator"):
 
     # plan from probes
     abba = probe(pair, "xm1", "xm2", "abba")
+    cross_probe = probe(pair, "xm3", "xm4", "abba")
     clock_pair = probe(pair, "xm5", "xm6", "ab")
     slave_cross_probe = probe(pair, "xm11", "xm10", "abba")
     slave_input = probe(single, "xm8")
     kick = probe(single, "xm16")
     diode_probe = probe(single, "xm15", dummies=1)
 
-    # tail rows
-    left = 1.125
-    y = 1.125
+    # tail rows, inside the ring's gap, tap and implant
+    left = 0.5 + 0.5 + 0.125
+    y = left
     tails = []
     for name in TAIL_ROWS:
         tails.append((name, single(cell, left, y, name, dummies=1, fingers=TAIL_FINGERS)))
@@ -162,38 +164,41 @@ def draw(layout, name="comparator"):
 
     # master column: clock pair, cross pair, input pair
     master_left = left + 0.8
-    master_centre = master_left + abba.bbox.width() / 2
+    master_centre = master_left + max(abba.bbox.width(), cross_probe.bbox.width()) / 2
     clock = pair(cell, master_centre - clock_pair.bbox.width() / 2, rows_y, "xm5", "xm6", "ab")
-    cross = pair(cell, master_left, clock.bbox.top + ROW_GAP, "xm4", "xm3", "abba")
-    inputs = pair(cell, master_left, cross.bbox.top + ROW_GAP, "xm1", "xm2", "abba")
+    # The cross pair's lower gate bar runs under its source bus. With xm4 there, mastern carries the extra
+    # coupling to sourcecross, which cancels most of the other unequal couplings of the master nodes
+    # (extracted offset 0.3 mV at tt against 1.5 mV with xm3 there).
+    cross = pair(cell, master_centre - cross_probe.bbox.width() / 2, clock.bbox.top + ROW_GAP, "xm3", "xm4", "abba")
+    inputs = pair(cell, master_centre - abba.bbox.width() / 2, cross.bbox.top + ROW_GAP, "xm1", "xm2", "abba")
 
-    # Slave input row xm8 xm16 | xm17 xm9, the right half mirrored. Every gate bar lies under its own
+    # Slave input row xm9 xm17 | xm16 xm8, the right half mirrored. Every gate bar lies under its own
     # drain bus and the two pads of each master node face each other, so that each master node couples
     # equally to outp and outn and the kickback devices keep cancelling as simulated.
-    slave_in_y = inputs.bbox.top + 0.75
+    slave_in_y = inputs.bbox.top + SLAVE_GAP
     half = slave_input.bbox.width() + PAD_GAP + kick.bbox.width()
-    in8 = single(cell, master_centre - CENTRE_GAP / 2 - half, slave_in_y, "xm8")
-    kick_p = mirrored(cell, in8.bbox.right + PAD_GAP, slave_in_y, single, "xm16")
-    kick_n = single(cell, master_centre + CENTRE_GAP / 2, slave_in_y, "xm17")
-    in9 = mirrored(cell, kick_n.bbox.right + PAD_GAP, slave_in_y, single, "xm9")
-    slave_in_top = max(device.bbox.top for device in (in8, kick_p, kick_n, in9))
+    in9 = single(cell, master_centre - CENTRE_GAP / 2 - half, slave_in_y, "xm9")
+    kick_n = mirrored(cell, in9.bbox.right + PAD_GAP, slave_in_y, single, "xm17")
+    kick_p = single(cell, master_centre + CENTRE_GAP / 2, slave_in_y, "xm16")
+    in8 = mirrored(cell, kick_p.bbox.right + PAD_GAP, slave_in_y, single, "xm8")
+    slave_in_top = max(device.bbox.top for device in (in9, kick_n, kick_p, in8))
     outn_y = slave_in_top + 0.35
     outp_y = outn_y + 0.5
     loads_y = outp_y + LOADS_GAP
     master_loads = probe(loads, "xr1", "xr2")
-    r_master = loads(cell, master_centre - master_loads.bbox.width() / 2, loads_y, "xr1", "xr2")
+    r_master = loads(cell, master_centre - master_loads.bbox.width() / 2, loads_y, "xr2", "xr1")
 
     # slave column: loads, cross pair and clock pair, with the bias diode beside it
-    x_masterp = (in8.bbox.right + kick_p.bbox.left) / 2
-    x_mastern = (kick_n.bbox.right + in9.bbox.left) / 2
-    x_inn = min(in8.bbox.left, inputs.bbox.left) - 0.35
-    x_inp = max(in9.bbox.right, inputs.bbox.right) + 0.35
+    x_mastern = (in9.bbox.right + kick_n.bbox.left) / 2
+    x_masterp = (kick_p.bbox.right + in8.bbox.left) / 2
+    x_inn = min(in9.bbox.left, inputs.bbox.left) - 0.35
+    x_inp = max(in8.bbox.right, inputs.bbox.right) + 0.35
     slave_left = x_inp + TRACK / 2 + 0.3
     slave_centre = slave_left + slave_cross_probe.bbox.width() / 2
     slave_loads = probe(loads, "xr3", "xr4")
     r_slave = loads(cell, slave_centre - slave_loads.bbox.width() / 2, loads_y, "xr3", "xr4")
-    x_outp = slave_centre - (x_mastern - x_masterp) / 2
-    x_outn = slave_centre + (x_mastern - x_masterp) / 2
+    x_outp = slave_centre - (x_masterp - x_mastern) / 2
+    x_outn = slave_centre + (x_masterp - x_mastern) / 2
     # the slave clock pair sits right of centre so that its pads clear the output tracks
     slave_clock = pair(cell, x_outn + TRACK / 2 + 0.2 - clock_pair["ga"].left, rows_y, "xm12", "xm13", "ab")
     slave_cross = pair(cell, slave_left, slave_clock.bbox.top + ROW_GAP, "xm11", "xm10", "abba")
@@ -205,20 +210,20 @@ def draw(layout, name="comparator"):
     x_bias = tails[0][1]["g"].center().x
 
     # master nodes: loads, slave gates, input drains, cross drains and gates
-    for x, head in ((x_masterp, r_master["a0"]), (x_mastern, r_master["a1"])):
+    for x, head in ((x_mastern, r_master["a0"]), (x_masterp, r_master["a1"])):
         line(cell, x, head.center().x, centre(head), height=0.5)
         via(cell, x, centre(head))
-    track(cell, x_masterp, cross["gb"].bottom - 0.18, centre(r_master["a0"]))
-    track(cell, x_mastern, cross["ga"].bottom - 0.18, centre(r_master["a1"]))
-    for first, second in ((in8, kick_p), (kick_n, in9)):
+    track(cell, x_mastern, cross["gb"].bottom - 0.18, centre(r_master["a0"]))
+    track(cell, x_masterp, cross["ga"].bottom - 0.18, centre(r_master["a1"]))
+    for first, second in ((in9, kick_n), (kick_p, in8)):
         near, far = pad_via(cell, first["g"]), pad_via(cell, second["g"])
         box(cell, "met2", near.left, near.bottom, far.right, far.top)
     via(cell, x_masterp, centre(inputs["db"]))
     via(cell, x_mastern, centre(inputs["da"]))
-    via(cell, x_masterp, centre(cross["da"]))
-    via(cell, x_mastern, centre(cross["db"]))
-    jog(cell, x_masterp, cross["gb"])
-    jog(cell, x_mastern, cross["ga"])
+    via(cell, x_mastern, centre(cross["da"]))
+    via(cell, x_masterp, centre(cross["db"]))
+    jog(cell, x_mastern, cross["gb"])
+    jog(cell, x_masterp, cross["ga"])
 
     # inputs from the top edge
     inn_pad = jog(cell, x_inn, inputs["gb"])
@@ -237,12 +242,12 @@ def draw(layout, name="comparator"):
         box(cell, "met1", column.left, column.top, column.right, device["d"].bottom)
 
     # slave outputs: outn on the lower line, outp on the upper one, both across both master tracks
-    line_left = in8.bbox.left
+    line_left = in9.bbox.left
     line(cell, line_left, x_outn + 0.3, outn_y)
     line(cell, line_left, x_outp + 0.3, outp_y)
-    for device in (in8, kick_n):
+    for device in (kick_n, in8):
         box(cell, "met1", device["d"].left, device["d"].top, device["d"].right, outn_y)
-    for device in (kick_p, in9):
+    for device in (in9, kick_p):
         x = device["d"].center().x
         via(cell, x, centre(device["d"]))
         via(cell, x, outp_y)
@@ -260,8 +265,8 @@ def draw(layout, name="comparator"):
 
     # slave sources: slavein below the slave input row, slavecross by a bridge
     slavein_y = slave_in_y - 0.3
-    line(cell, in8["s"].left, x_slave_source + 0.3, slavein_y)
-    for device in (in8, in9):
+    line(cell, in9["s"].left, x_slave_source + 0.3, slavein_y)
+    for device in (in9, in8):
         box(cell, "met1", device["s"].left, slavein_y, device["s"].right, device["s"].top)
     via(cell, x_slave_source, slavein_y)
     via(cell, x_slave_source, centre(slave_clock["da"]))

@@ -13,8 +13,8 @@ SIZES = {
     "degeneration": {"w": 5.73, "l": 7.53},  # xrsa, xrsb
     "load": {"w": 5.73, "l": 13.49},  # xrl
     "gain": {"w": 40, "l": 0.5, "nf": 8},  # xmga, xmgb
-    "gain_tail": {"w": 48, "l": 0.5, "nf": 8},  # xmgt
-    "gain_load": {"w": 2.85, "l": 13.47},  # xrg
+    "gain_tail": {"w": 72, "l": 0.5, "nf": 12},  # xmgt
+    "gain_load": {"w": 2.85, "l": 8.56},  # xrg
     "diode": {"w": 8, "l": 0.5, "nf": 2},  # xmd
 }
 
