@@ -2,7 +2,6 @@ CONFIG := signoff/boophase.toml
 CORNER ?= tt
 VENV := build/venv
 PYTHON_BASE ?= /usr/bin/python3
-LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
@@ -12,15 +11,15 @@ setup: $(VENV)/ready
 
 $(VENV)/ready: pyproject.toml
 	$(PYTHON_BASE) -m venv $(VENV)
-	$(VENV)/bin/pip install --quiet numpy pytest
+	$(VENV)/bin/pip install --quiet numpy pytest klayout
 	touch $@
 
 test: setup
 	python3 -m pytest -q
 
 # the drawn core and its blocks, build/layout/*.gds
-layout:
-	$(LAYOUT_PYTHON) layout/core.py
+layout: setup
+	python3 layout/core.py
 
 # the phasor turn at one corner, with the code sequence of the 100 mV run
 phasor: setup layout

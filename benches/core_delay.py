@@ -41,12 +41,7 @@ rin ein bin 405
 rqp eqp bqp 405
 rqn eqn bqn 405
 
-* 500 MHz clock, 400 mV peak differential, 60 ps 10-90 edges
-vcp ecp 0 pulse(0.9 1.3 0.5n 75p 75p 925p 2n)
-vcn ecn 0 pulse(1.3 0.9 0.5n 75p 75p 925p 2n)
-rcp ecp clk_p 50
-rcn ecn clk_n 50
-
+{clock}
 xcore bip bin bqp bqn clk_p clk_n c0p c0n c1p c1n c2p c2n c3p c3n convp convn ib_preamp ib_comparator0 ib_comparator1 ib_comparator2 ib_comparator3 ib_clock vdd 0 core
 
 * the converters' input pairs, 2/0.15 um, on each output
@@ -92,7 +87,7 @@ def main():
     outputs = [f"let output{channel} = v(c{channel}p) - v(c{channel}n)" for channel in range(4)]
     loads = "\n".join(f"xload{channel}{side} 0 c{channel}{side} 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58"
                       for channel in range(4) for side in "pn")
-    deck = DECK.format(header=header, netlist=netlist, i_plus=waveform(i_levels, 0.5), i_minus=waveform(i_levels, -0.5),
+    deck = DECK.format(header=header, netlist=netlist, clock=bench.CLOCK, i_plus=waveform(i_levels, 0.5), i_minus=waveform(i_levels, -0.5),
                        q_plus=waveform(q_levels, 0.5), q_minus=waveform(q_levels, -0.5), loads=loads,
                        stop=f"{stop:.4g}", measures="\n".join(outputs + measures))
     try:

@@ -18,6 +18,11 @@ SOURCE_OHMS = 1680
 START = 4.54e-9
 STEP = 2 * bench.PERIOD
 STAGES = ["buffer", "sum", "gain"]
+# the bias outputs of blocks that a deck leaves out, each into a diode like the block's own
+DIODE = """.subckt diode_load d s
+xm d d s s sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+.ends
+"""
 
 FRONT_END = """boophase front-end offsets
 .include {header}
@@ -43,7 +48,6 @@ xbuffer_i i_p i_n bip bin ib_buffer_i vdd 0 input_buffer
 xbuffer_q q_p q_n bqp bqn ib_buffer_q vdd 0 input_buffer
 xpreamp bip bin bqp bqn o0p o0n o1p o1n o2p o2n o3p o3n ib_preamp vdd 0 preamp
 
-* the other blocks' bias outputs into their own diodes
 xdiode0 ib_comparator0 0 diode_load
 xdiode1 ib_comparator1 0 diode_load
 xdiode2 ib_comparator2 0 diode_load
@@ -54,10 +58,7 @@ xdiode6 ib_converter1 0 diode_load
 xdiode7 ib_converter2 0 diode_load
 xdiode8 ib_converter3 0 diode_load
 xdiode9 ib_converter_clock 0 diode_load
-.subckt diode_load d s
-xm d d s s sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-.ends
-
+{diode}
 .control
 set num_threads=1
 {body}
@@ -72,12 +73,7 @@ COMPARATORS = """boophase comparator trip offsets
 vsupply vdd 0 {{vdd}}
 iref vdd iref 100u
 
-* 500 MHz clock, 400 mV peak differential, 60 ps 10-90 edges
-vcp ecp 0 pulse(0.9 1.3 0.5n 75p 75p 925p 2n)
-vcn ecn 0 pulse(1.3 0.9 0.5n 75p 75p 925p 2n)
-rcp ecp clk_p 50
-rcn ecn clk_n 50
-
+{clock}
 xbias iref ib_buffer_i ib_buffer_q ib_preamp ib_comparator0 ib_comparator1 ib_comparator2 ib_comparator3 ib_clock ib_converter0 ib_converter1 ib_converter2 ib_converter3 ib_converter_clock vdd 0 bias
 xclock clk_p clk_n latchp latchn convp convn ib_clock vdd 0 clock_buffer
 {comparators}
@@ -85,10 +81,7 @@ xconverter_clock convp convn clk_out ib_converter_clock vdd 0 cml_to_cmos
 xdiode0 ib_buffer_i 0 diode_load
 xdiode1 ib_buffer_q 0 diode_load
 xdiode2 ib_preamp 0 diode_load
-.subckt diode_load d s
-xm d d s s sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-.ends
-
+{diode}
 .control
 set num_threads=1
 save {saved}
@@ -170,7 +163,7 @@ def main():
     header, netlist = bench.header()
     try:
         front = bench.run(folder, "front_end", FRONT_END.format(
-            header=header, netlist=netlist, body="\n".join(sweep_text(channel) for channel in range(4))))
+            header=header, netlist=netlist, diode=DIODE, body="\n".join(sweep_text(channel) for channel in range(4))))
         crossings = {(int(channel), stage): float(value) for channel, stage, value in
                      parse(front, r"^crossing (\d) (\w+) (\S+)$", "stage crossings", 4 * len(STAGES))}
         gains = {int(channel): (float(gain), float(common)) for channel, gain, common in
@@ -181,7 +174,7 @@ def main():
         saved = " ".join(f"v(c{channel}p) v(c{channel}n)" for channel in range(4))
         stop = START + (HALVINGS + 3) * STEP
         back = bench.run(folder, "comparators", COMPARATORS.format(
-            header=header, netlist=netlist, comparators=comparators, saved=saved, start=START, stop=f"{stop:.4g}",
+            header=header, netlist=netlist, clock=bench.CLOCK, diode=DIODE, comparators=comparators, saved=saved, start=START, stop=f"{stop:.4g}",
             body=search_text([gains[channel][1] for channel in range(4)])))
         for channel, low, high in parse(back, r"^bracket (\d) (\S+) (\S+)$", "comparator brackets", 4):
             check_bracket(float(low), float(high))

@@ -13,6 +13,13 @@ FIRST_FALL = 1.5375e-9
 
 RAMP = 75e-12
 
+CLOCK = """* 500 MHz clock, 400 mV peak differential, 60 ps 10-90 edges
+vcp ecp 0 pulse(0.9 1.3 0.5n 75p 75p 925p 2n)
+vcn ecn 0 pulse(1.3 0.9 0.5n 75p 75p 925p 2n)
+rcp ecp clk_p 50
+rcn ecn clk_n 50
+"""
+
 STIMULUS = """vsupply vdd 0 {{vdd}}
 iref vdd iref 100u
 
@@ -33,12 +40,7 @@ rin ein i_n 50
 rqp eqp q_p 50
 rqn eqn q_n 50
 
-* 500 MHz clock, 400 mV peak differential, 60 ps 10-90 edges
-vcp ecp 0 pulse(0.9 1.3 0.5n 75p 75p 925p 2n)
-vcn ecn 0 pulse(1.3 0.9 0.5n 75p 75p 925p 2n)
-rcp ecp clk_p 50
-rcn ecn clk_n 50
-""".format(ramp=RAMP)
+""".format(ramp=RAMP) + CLOCK
 
 # pin-to-EMF ratio from the operating point, with 100 mV of EMF on I
 RATIO = """op

@@ -87,11 +87,12 @@ The fixes, in the circuit now:
 - input buffer loads: two 5.73 um strips a side (w 5.73, l 12.99) in place of one 2.85 um strip,
 - input buffer tails 480/2 um with a 32/2 um diode (four times the area at the same density),
 - unit-pair degeneration and shared loads at 5.73 um, gain-stage loads at 2.85 um,
-- comparator master loads at 2.85 um (l 4.59), input pair 32/0.3 and cross pair 16/0.3 um, whose
-  longer channel also removes the short-channel growth of the threshold mismatch.
+- comparator master loads at 2.85 um (l 4.59) and cross pair 16/0.3 um, whose longer channel
+  also removes the short-channel growth of the threshold mismatch.
 
-The offsets bench over the 20 samples (``signoff sim signoff/boophase.toml mismatch offsets
---samples 20`` on the circuits of commit afda597, schematic) then gave these sigmas at the pins:
+The comparator input pair stays at 16/0.15 um, and the gain stages run at 0.45 mA into 1.12 kohm
+(see the next two entries). The offsets bench over the 20 samples in the sign-off run of commit
+6dddf07 (``signoff run signoff/boophase.toml``, schematic blocks) gave these sigmas at the pins:
 
 .. list-table::
    :header-rows: 1
@@ -103,43 +104,47 @@ The offsets bench over the 20 samples (``signoff sim signoff/boophase.toml misma
      - comparator
      - total (mV)
    * - 0 (I)
-     - 2.36
-     - 2.01
-     - 0.96
-     - 0.74
-     - 3.67
-   * - 1 (I+Q)
-     - 2.49
-     - 2.87
+     - 2.43
+     - 2.06
+     - 1.02
      - 1.66
-     - 1.21
-     - 5.86
-   * - 2 (Q)
-     - 1.88
-     - 2.19
-     - 0.86
-     - 0.71
-     - 3.20
-   * - 3 (Q-I)
-     - 1.70
+     - 4.43
+   * - 1 (I+Q)
+     - 2.56
+     - 2.95
+     - 1.82
      - 2.25
-     - 1.62
-     - 1.07
-     - 2.84
+     - 6.54
+   * - 2 (Q)
+     - 1.92
+     - 2.25
+     - 0.91
+     - 1.54
+     - 3.58
+   * - 3 (Q-I)
+     - 1.75
+     - 2.31
+     - 1.82
+     - 2.20
+     - 3.16
 
-The comparator's own offset fell to 3.0 to 3.6 mV sigma at its input. The combined channels
-(1 and 3) see each unit pair through cos 45 deg, so their pair and gain-stage shares are about
-1.4 times those of channels 0 and 2. Channel 1's total is raised by one sample at 17.2 mV. The same
-run gave a worst trip-angle PA of 7.2 deg (sample 13) over the 20 samples.
+The comparator's own offset is 5.4 to 5.9 mV sigma at its input, and the gain from the pins to
+the comparator is 3.6 for channels 0 and 2 and 2.5 for the combined channels 1 and 3, which see
+each unit pair through cos 45 deg. Channel 1's total is raised by one sample near 17 mV. The same
+run gave a worst trip-angle PA of 8.9 deg (sample 13) over the 20 samples, against 12.7 deg before.
+Channels 0 and 1 still exceed the plan's 3.8 mV budget, which stands in signoff/pending.
 
-Three attempts were recorded against the 10 deg margin row (pa_mismatch_margin):
+Four attempts were recorded against the 10 deg margin row (pa_mismatch_margin), all on the
+schematic:
 
 1. the resistor and buffer-tail changes with the gain-stage pair doubled to 80/0.5 um: worst PA 9.8
-   deg (sample 7) on the samples of a ``signoff sim`` of the mismatch bench, but every 1 mV
-   decision after a full-scale one was wrong at ss_hot (next entry),
-2. the same with the comparator changes: still 64 wrong decisions at ss_hot,
-3. the gain-stage pair back at 40/0.5 um (eight 5 um fingers): 0 wrong decisions at ss_hot and
-   ss_cold and a worst PA of 7.2 deg, the circuit now.
+   deg (sample 7), but every 1 mV decision after a full-scale one was wrong at ss_hot,
+2. the same with the comparator input pair at 32/0.3 um as well: comparator offset 3.0 to 3.6 mV
+   sigma at its input, still 64 wrong decisions at ss_hot,
+3. the gain-stage pair back at 40/0.5 um: worst PA 7.2 deg (sample 13) and 0 wrong decisions at
+   ss_hot and ss_cold on the schematic, but 64 wrong decisions at both on the extracted core,
+4. the comparator input pair back at 16/0.15 um and the gain stages at 0.45 mA: worst PA 8.9 deg
+   and 0 wrong decisions on the extracted core, the circuit now.
 
 Doubled gain-stage pair broke the 1 mV decisions
 ------------------------------------------------
@@ -150,6 +155,19 @@ one change at a time (the buffer loads, the buffer tails, the comparator, the ga
 that only the gain stage mattered. Its doubled gate capacitance on the 838 ohm sum nodes, with
 the Miller capacitance of a stage that saturates on a 600 mV step, leaves the sum nodes short of
 settling 1.65 ns after the step. The pair is back at 40/0.5 um, drawn as eight 5 um fingers.
+
+Extracted wiring broke the 1 mV decisions of the combined channels
+------------------------------------------------------------------
+
+The first sign-off run on the extracted core (commit afda597) counted 64 wrong decisions at ss_hot
+and ss_cold. Schematic runs at ss_hot with 40 fF added on each sum node, or 25 fF on each
+gain-stage output (the drawn core has 35 to 39 fF and about 30 fF there), gave 32 wrong decisions:
+channels 1 and 3, whose gain is 0.7 of the others', repeated every full-scale decision, and
+channels 0 and 2 decided right. A faster gain stage alone (0.45 mA into 1.12 kohm, two thirds of
+the output time constant at the same swing) still gave 32. Returning the comparator input pair
+from 32/0.3 to 16/0.15 um, a quarter of the gate area on the gain-stage outputs, gave 0 with the
+added capacitance, and 0 at ss_hot and ss_cold on the extracted core in the sign-off run of commit
+6dddf07. Both changes are kept: the gain stages cost 1.1 mW more at tt.
 
 Ideal steps in the command benches
 ----------------------------------

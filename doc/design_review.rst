@@ -23,7 +23,7 @@ not built yet, and the item stands in signoff/pending.
      - serious
      - Everything ahead of the sum is linear to 600 mV: the input buffer has a gain of 0.78, and
        each unit pair has 500 ohm from each source to a shared tail (unit gain 0.72; both from dc
-       block runs at tt). The gain (3.5) comes from one stage per channel after the sum.
+       block runs at tt). The gain (about 3.2) comes from one stage per channel after the sum.
      - slope bench (row slope_600mv, stretch, every corner) and pa_600mv. The mismatch run at
        600 mV over the 20 seeds is not built yet.
    * - R2
@@ -104,8 +104,9 @@ not built yet, and the item stands in signoff/pending.
        10 deg. The input buffer's 2.85 um loads (contact-head mismatch at 0.75 mA) and the
        comparator's 1.41 um loads and L 0.15 pairs were the largest sources.
      - serious
-     - Wider poly in every load and degeneration resistor, input buffer tails of 480/2 um, and
-       comparator pairs at L 0.3 um. Three attempts are recorded in the design notes.
+     - Wider poly in every load and degeneration resistor, input buffer tails of 480/2 um, and the
+       comparator cross pair at 16/0.3 um. Four attempts are recorded in the design notes. The
+       worst PA is 8.9 deg; channels 0 and 1 still exceed 3.8 mV (4.4 and 6.5 mV).
      - pa_mismatch and the stretch row pa_mismatch_margin (10 deg) on the mismatch bench; the
        offsets bench and its stretch rows offset0_sigma to offset3_sigma
    * - M2
@@ -147,12 +148,17 @@ not built yet, and the item stands in signoff/pending.
        extracted core. Schematic runs with 40 fF on the sum nodes or 25 fF on the gain outputs
        gave 32 wrong decisions.
      - serious
-     - The gain stages run at 0.45 mA into 1.12 kohm loads, which gives the same swing with two
-       thirds of the output time constant.
+     - The comparator input pair is back at 16/0.15 um (a quarter of the gate area of the 32/0.3
+       um pair tried for offset), and the gain stages run at 0.45 mA into 1.12 kohm, the same
+       swing with two thirds of the output time constant.
      - decision_1mv at ss_hot and ss_cold on the extracted core
    * - M7
-     - With the larger comparator input pair the capture setup window at ss_hot fell to
-       0.343 ns, below the plan's 0.5 ns margin (no row binds it).
-     - minor
-     - None: the window still exceeds the capture flip-flop's setup time.
-     - capture_setup_window_ns printed by the decision bench at every corner
+     - On the extracted core the capture setup window (data edge at a flip-flop input to the next
+       rising clk_out) is 0.017 ns at ss_hot, 0.309 ns at ss_cold, 0.400 ns at tt and 0.502 ns
+       at ff_cold in the sign-off run of commit 6dddf07, against the plan's 0.5 ns. The data path
+       (latch clock, comparator, about 60 um of output route, converter) has grown slower than
+       the clock converter's path to clk_out. No decision was lost in that run.
+     - serious
+     - None yet: clk_out must be delayed by about 0.25 ns at ss_hot, or the data path sped up.
+     - open: capture_setup_window_ns printed by the decision bench at every corner; a row in
+       signoff/pending

@@ -31,37 +31,69 @@ bias current is mirrored from one bench reference current (iref, 100 uA).
 
 ## Results
 
-The figures below are from `signoff run signoff/boophase.toml` of commit 44eb11d, made on
-2026-12-22 (its spec/table.md, rows in the specification's words). Every figure comes from the
-schematic: the core is not drawn yet, so no extracted netlist is simulated, and the rows that the
-specification sets on the extracted core (pa_100mv, skew) are judged on the schematic until then.
-The verdict of that run was SIGNOFF OPEN: the rows of the model and the decoder have no bench yet
-and stand in signoff/pending.
+The figures below are from `signoff run signoff/boophase.toml` and `signoff run signoff/core.toml`
+of commit 6dddf07, made on 2026-12-22 (their spec/table.md, rows in the specification's words). The
+core (preamplifier, four comparators and clock buffer) is drawn by layout/core.py and simulated as
+Magic's extraction with capacitance; the blocks outside it (bias, input buffers, converters,
+capture flip-flops) are never drawn and stay schematic. signoff's table therefore marks every
+row "on the schematic", and its note names those four blocks as the ones simulated from SPICE. The
+mismatch bench alone simulates the core's schematic (see Benches). The verdicts were SIGNOFF OPEN
+for boophase, because the rows of the model and the decoder have no bench yet, and SIGNOFF PASS for
+the core.
 
-| row | limit | worst | where | range over corners or samples | status |
+| row | limit | worst | where | range | view |
 |---|---|---|---|---|---|
-| code errors over one phasor turn at 100 mV, typical | at most 0 | 0 | tt | 0 to 0 | met, schematic |
-| code errors over one phasor turn at 100 mV, every corner | at most 0 | 0 | tt | 0 to 0 | met, schematic |
-| phase accuracy at 100 mV, every corner | at most 10 deg | 0 deg | tt | 0 to 0 | met, schematic |
-| phase accuracy at 30 mV, typical | at most 10 deg | 0 deg | tt | | met, schematic |
-| phase accuracy at 600 mV, typical | at most 10 deg | 0 deg | tt | | met, schematic |
-| phase accuracy at 100 mV, typical (stretch) | at most 6 deg | 0 deg | tt | | met, schematic |
-| supply power during the phasor turn at 100 mV, typical | at most 30 mW | 27.39 mW | tt | | met, schematic |
-| worst phase accuracy at 100 mV over 20 mismatch samples, typical | at most 14 deg | 12.7 deg | sample 4 | 4.2 to 12.7 | met, schematic |
-| clock-edge-to-decision skew at 10 mV, every corner | at most 100 ps | 6.6 ps | ss_hot | 2.8 to 6.6 | met, schematic |
-| wrong decisions at 1 mV after full-scale opposite decisions, slow | at most 0 | 0 | ss_hot, ss_cold | 0 to 0 | met, schematic |
-| slope of each combined channel at its crossing, 600 mV over 100 mV (project's own stretch row) | at least 0.4 | 0.502 | ff_cold | 0.502 to 0.78 | met, schematic |
+| code errors over one phasor turn at 100 mV, typical | at most 0 | 0 | tt | | extracted core |
+| code errors over one phasor turn at 100 mV, every corner | at most 0 | 0 | every corner | 0 to 0 | extracted core |
+| phase accuracy at 100 mV, every corner | at most 10 deg | 0 deg | every corner | 0 to 0 | extracted core |
+| phase accuracy at 30 mV, typical | at most 10 deg | 0 deg | tt | | extracted core |
+| phase accuracy at 600 mV, typical | at most 10 deg | 0 deg | tt | | extracted core |
+| phase accuracy at 100 mV, typical (stretch) | at most 6 deg | 0 deg | tt | | extracted core |
+| supply power during the phasor turn at 100 mV, typical | at most 30 mW | 28.59 mW | tt | | extracted core |
+| worst phase accuracy at 100 mV over 20 mismatch samples, typical | at most 14 deg | 8.9 deg | sample 13 | 2.5 to 8.9 | schematic core |
+| the same against 10 deg (project's own stretch row) | at most 10 deg | 8.9 deg | sample 13 | 2.5 to 8.9 | schematic core |
+| clock-edge-to-decision skew at 10 mV, every corner | at most 100 ps | 15.1 ps | ss_hot | 7.6 to 15.1 | extracted core |
+| wrong decisions at 1 mV after full-scale opposite decisions, slow | at most 0 | 0 | ss_hot, ss_cold | 0 to 0 | extracted core |
+| slope of each combined channel at its crossing, 600 mV over 100 mV (project's own stretch row) | at least 0.4 | 0.507 | ff_cold | 0.507 to 0.772 | schematic blocks |
+| input-referred offset sigma at the pins, channels 0 to 3 (project's own stretch rows, plan budget) | at most 3.8 mV | 6.54 mV | channel 1 | 3.16, 3.58, 4.43 | schematic blocks |
+| core alone: clock-edge-to-decision skew at 10 mV (core configuration) | at most 100 ps | 11.3 ps | ss_hot | 5.5 to 11.3 | extracted core |
 | phase accuracy at 59.94 MHz by code density (model) | at most 10 deg | | | | not measured: no model yet |
 | model against transistors on phase accuracy | at most 3 deg | | | | not measured: no model yet |
 | decoder bench failures, unknown outputs after reset | at most 0 | | | | not measured: no decoder yet |
 | decoder setup and hold slack, routing violations | at least 0 ns, at most 0 | | | | not measured: no flow yet |
 
-A phase accuracy of 0 deg means that every sector held exactly 25 of the 200 clocks; the phasor turn
-resolves each edge to 0.9 deg. In the same run the decision bench printed capture windows (data edge
-at the flip-flop input to the next clk_out edge, and from the last clk_out edge to the data edge) of
-at least 0.586 ns and 1.024 ns over the four corners, and the phasor power was 22.8 mW at ss_cold,
-23.4 mW at ss_hot and 31.7 mW at ff_cold (1.98 V), where no limit applies. The planted fault (the -I
-pair of the Q-I channel wired to +I) was caught by the first row with 55 code errors.
+A phase accuracy of 0 deg means that every sector held exactly 25 of the 200 clocks; the phasor
+turn resolves each edge to 0.9 deg. The core passed the kit's KLayout DRC deck and Magic's full
+rules with no error, and netgen matched it and each of its three blocks to their schematics. In the
+same run the phasor power was 23.7 mW at ss_cold, 24.4 mW at ss_hot and 33.2 mW at ff_cold (1.98 V),
+where no limit applies. The decision bench printed capture windows (data edge at the flip-flop input
+to the next clk_out edge) of 0.017 ns at ss_hot, 0.309 ns at ss_cold, 0.400 ns at tt and 0.502 ns at
+ff_cold before the edge, and at least 1.0 ns after the last one; the setup side is open in
+signoff/pending. The planted faults were caught: the -I pair of the Q-I channel wired to +I in
+schematic and layout (function_typical), and the comparator inputs exchanged in layout/core.py (LVS
+of the core).
+
+Outside CI, on the same commit:
+
+| check | command | result |
+|---|---|---|
+| phasor at 30 mV and 600 mV at ss_hot, ss_cold and ff_cold, extracted core | `make range` | 0 code errors and 0 deg of phase accuracy in all six runs; 23.7 to 33.2 mW (the power row binds at tt only, but `signoff sim` judges it at every corner asked for, so the command ends with a miss at ff_cold and exits 1) |
+| the crossings of the ranges (ss -40 C and ff 125 C at 1.62 V with typical passives, ss -40 C with low and ff 125 C with high passives), schematic core | `make crossings` | phasor at 100 mV: 0 code errors and 0 deg at all four; decision: 0 wrong decisions, skew 5.4 to 8.8 ps; the headroom table and the two plan targets it misses are in doc/crossings.rst |
+
+The mismatch samples were simulated on the extracted core once, in the sign-off run of commit
+afda597 (comparator input pair then 32/0.3 um, gain stages at 0.3 mA), and gave a worst PA of 7.3
+deg over the 20 samples. They take about 10 CPU minutes a sample there, so CI runs them on the
+core's schematic; `make mismatch-extracted` runs them extracted. It was not run on commit 6dddf07.
+
+![The drawn core](doc/core_layout.png)
+
+The core is 218 x 210 um. The eight unit pairs form one common-centroid array in the preamplifier
+(units in the order 0 2 4 6 7 5 3 1, each channel's two units symmetric about the centre, with
+dummies), its shared loads and gain stages alike in rows; four identical comparators (two mirrored)
+sit below it, and the clock buffer at the bottom centre feeds them through an H tree on met3 and
+met4 whose four routes are equal in length, width and load by symmetry. The supply rails of each
+row run to a vdd strap on the left and a vss strap on the right. Wire resistance is not extracted,
+so supply drop along the rails is not simulated.
 
 ## Use
 
@@ -70,15 +102,20 @@ the work:
 
 ```
 make phasor    # one phasor turn through the whole circuit at tt: figures, code sequence and PA
-make test      # the tests of the phase measures, as .ci/run calls them
+make test      # the tests of the measures, as .ci/run calls them
 ```
 
-`make slope`, `make mismatch` and `make decision` run the other benches at one corner
-(`CORNER=ss_hot` and so on), and `make signoff` runs the whole sign-off. `bash .ci/run` installs the
-system packages, runs the tests and then `signoff run` on every configuration in signoff/.
+`make layout` draws the core into build/layout, with KLayout's Python module from the virtual
+environment. `make slope`, `make mismatch`, `make offsets` and `make decision` run the other benches at
+one corner (`CORNER=ss_hot` and so on), and `make signoff` runs the whole sign-off of one
+configuration (`CONFIG=signoff/core.toml` for the core). `make range`, `make crossings` and
+`make mismatch-extracted` run the recorded checks that stay outside CI. `bash .ci/run` installs the
+system packages, runs the tests, draws the core and then runs `signoff run` on every configuration
+in signoff/.
 
-The project needs ngspice 45, the SKY130 kit under PDK_ROOT, Python 3 with numpy and pytest, and the
-sign-off command `signoff`, which judges every row of the specification at every corner. Only a run
+The project needs ngspice 45, the SKY130 kit under PDK_ROOT, Python 3 with numpy, pytest and
+klayout, and the sign-off command `signoff`, which judges every row of the specification at
+every corner and checks the drawn core with the kit's KLayout deck, Magic and netgen. Only a run
 whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on
 the list of open items, signoff/pending, which CI prints.
 
@@ -86,30 +123,36 @@ the list of open items, signoff/pending, which CI prints.
 
 | bench | form | what it does | CPU time |
 |---|---|---|---|
-| phasor | deck with a post step | whole circuit, I and Q at 2.5 MHz, 10 warm-up and 200 counted clocks from a 0.9 deg start phase; code errors, sector widths, PA and supply power from the transient | 7.6 min a run, 6 runs |
-| slope | deck with a post step | buffers and preamplifier swept in phasor angle at 100 mV and 600 mV; the slope per volt of each combined channel at its crossings, 600 mV over 100 mV | under 2.5 min a corner |
-| mismatch | command | buffers, core and converters; for each of the eight crossings a successive-approximation search over +/-25.6 deg with both ends simulated and nine halvings, two clocks a step in one paused and resumed transient; PA from the eight trip angles | 2.7 min a sample, 20 samples |
-| decision | command | whole circuit; a trip search for each channel to 0.05 mV, alternating 10 mV steps for the clock-to-decision skew, then [+600 mV, trip - 1 mV, -600 mV, trip + 1 mV] eight times a channel, judged at the capture flip-flops; also the capture setup and hold windows | 4.9 min a corner |
+| phasor | deck with a post step | whole circuit, I and Q at 2.5 MHz, 10 warm-up and 200 counted clocks from a 0.9 deg start phase; code errors, sector widths, PA and supply power from the transient, steps of up to 20 ps | 5.6 min a run, 6 runs |
+| slope | deck with a post step | buffers and preamplifier swept in phasor angle at 100 mV and 600 mV; the slope per volt of each combined channel at its crossings, 600 mV over 100 mV | under 1.5 min a corner |
+| mismatch | command | buffers, core schematic and converters; for each of the eight crossings a successive-approximation search over +/-25.6 deg with both ends simulated and nine halvings, two clocks a step in one paused and resumed transient; PA from the eight trip angles | 0.9 min a sample, 20 samples |
+| offsets | command | a dc sweep of the buffers and preamplifier along each channel's direction, and a trip search of the four comparators alone (from 1.68 kohm sources); each stage's share of every channel's offset at the pins | 8 s a sample, 20 samples |
+| decision | command | whole circuit; a trip search for each channel to 0.05 mV, alternating 10 mV steps for the clock-to-decision skew, then [+600 mV, trip - 1 mV, -600 mV, trip + 1 mV] eight times a channel, judged at the capture flip-flops; also the capture setup and hold windows | 13.3 min a corner |
+| core_delay | command (core configuration) | the core alone, driven from 405 ohm at vdd - 0.3 V and loaded by converter input pairs; clock-edge-to-decision delay of each channel at 10 mV | under 0.5 min a corner |
+| headroom | command (outside CI) | operating point of the whole circuit with 600 mV on I and the clock static in each phase; vds - vdsat of every tail, signal pair and clock pair | seconds |
 
-Every bench measures the pin-to-EMF ratio of the termination in the same run, sets its source EMF from
-it and prints the pin amplitude that it reached. A bench judges only complete results (all eight
-codes, eight timed crossings, 64 judged decisions, bracketed searches) and otherwise exits non-zero.
+Every command bench ramps its differential sources in 75 ps (60 ps 10 to 90 %) ahead of the 50 ohm
+source resistors. Every bench measures the pin-to-EMF ratio of the termination in the same run,
+sets its source EMF from it, and fails a run whose pin amplitude misses its target by more than
+2 %. A bench judges only complete results (all eight codes, eight timed crossings, 64 judged
+decisions, bracketed searches) and otherwise exits non-zero.
 
-The CPU times above are the wall times of single-thread runs while eight ran at once, in the run
-named under Results. That run took 17 min for the rows and 4 min for the planted fault on the
-machine's 8 cores. `bash .ci/run` in a fresh clone of commit 243d19d took 26.5 min of wall time (21.6 min for the rows and
-4.5 min for the planted fault, the rest for set-up and the tests), with the same figures.
+The CPU times above are the wall times of single-thread runs while seven ran at once, in the
+sign-off run named under Results, where the decision and phasor benches simulate the extracted core.
+That run took 21 min for the rows and 5 min for the planted fault on 7 of the machine's 8 cores,
+and the core's configuration 1 min.
 
 ## Layout of the project
 
 | folder | contents |
 |---|---|
 | circuits/ | one subcircuit a file: input_buffer, preamp, comparator, clock_buffer, cml_to_cmos, capture_ff, bias, and core.sp and boophase.sp above them |
-| benches/ | the ngspice decks and the command benches |
-| boophase/ | the phase measures (measures.py, waveforms.py) and the pieces shared by the command benches |
-| signoff/ | the configuration, the locked copy of the specification's limits and the list of open items |
+| layout/ | the core script (core.py), the drawing of each block, the shared device helpers, and the script of the layout picture |
+| benches/ | the ngspice decks, the command benches, and the configurations of the checks outside CI |
+| boophase/ | the measures (measures.py, waveforms.py) and the pieces shared by the command benches |
+| signoff/ | the configurations, the locked copy of the specification's limits and the list of open items |
 | tests/ | pytest tests of the measures, synthetic cases (tests/cases), and planted faults (tests/faults) |
-| doc/ | design review table and design notes |
+| doc/ | design review table, design notes, the crossings of the ranges, and the layout picture |
 
-The real-number model, the Johnson-to-binary decoder and its flow, the drawn core and the datasheet
-are not built yet. They stand in signoff/pending with the rows that they serve.
+The real-number model, the Johnson-to-binary decoder and its flow, and the datasheet are not built
+yet. They stand in signoff/pending with the rows that they serve.
