@@ -140,7 +140,9 @@ decisions, bracketed searches) and otherwise exits non-zero.
 The CPU times above are the wall times of single-thread runs while seven ran at once, in the
 sign-off run named under Results, where the decision and phasor benches simulate the extracted core.
 That run took 21 min for the rows and 5 min for the planted fault on 7 of the machine's 8 cores,
-and the core's configuration 1 min.
+and the core's configuration 1 min. `bash .ci/run` in a fresh clone of commit 8fe4f01 with shared beside it took 26.7 min of
+wall time (123.5 CPU minutes) and gave the same figures, with SIGNOFF OPEN for boophase and
+SIGNOFF PASS for the core.
 
 ## Layout of the project
 
