@@ -28,12 +28,6 @@ RAIL = 1.5
 MARGIN = 1.125
 
 
-def _measure(function, *args, **kwargs):
-    scratch = db.Layout()
-    scratch.dbu = 0.001
-    return function(scratch.create_cell("scratch"), 0, 0, *args, **kwargs)
-
-
 def _vertical(cell, layer, x, y1, y2, width=TRACK):
     return dv.rect(cell, layer, x - width / 2, min(y1, y2), x + width / 2, max(y1, y2))
 
@@ -60,7 +54,7 @@ def draw(layout):
     w, l, nf = SIZES["xm3"]
     tail1 = dv.transistor_row(cell, x0, y0, w, l, nf, dummies=1)
     w, l, nf = SIZES["xm7"]
-    shape = _measure(dv.transistor_row, w, l, nf)
+    shape = dv.probe(dv.transistor_row, w, l, nf)
     diode = dv.transistor_row(cell, tail1.bbox.right + 0.6, tail1["s"].bottom - shape["s"].bottom, w, l, nf)
     w, l, nf = SIZES["xm6"]
     tail2 = []
@@ -88,7 +82,7 @@ def draw(layout):
     # loads of stage 1 at the left: the output tracks run under their bottom heads
     loads1_x = x0 + 0.5
     w, l = SIZES["xr3"]
-    loads1_shape = _measure(dv.res_high_po, w, l, count=2)
+    loads1_shape = dv.probe(dv.res_high_po, w, l, count=2)
     convp_x = loads1_x + loads1_shape["a0"].center().x
     convn_x = loads1_x + loads1_shape["a1"].center().x
 
@@ -116,7 +110,7 @@ def draw(layout):
     latchp_strap_x = pair2.bbox.right + 1.2
     loads2 = dv.res_high_po(cell, pair2.bbox.left - 2.5, y, w, l, count=2)
     w, l = SIZES["xr5"]
-    shape = _measure(dv.res_high_po, w, l)
+    shape = dv.probe(dv.res_high_po, w, l)
     shift = dv.res_high_po(cell, loads2.bbox.right + 1.3, loads2["b1"].bottom - shape["b"].bottom, w, l)
 
     # outline

@@ -70,13 +70,6 @@ def loads(cell, x, y, first, second):
     return dev.res_high_po(cell, x, y, w, l, count=2)
 
 
-def probe(draw, *args, **kwargs):
-    # the same device drawn at the origin of a scratch layout, to plan its placement
-    layout = db.Layout()
-    layout.dbu = 0.001
-    return draw(layout.create_cell("probe"), 0, 0, *args, **kwargs)
-
-
 def box(cell, layer, left, bottom, right, top):
     return dev.rect(cell, layer, min(left, right), min(bottom, top), max(left, right), max(bottom, top))
 
@@ -137,13 +130,13 @@ def draw(layout, name="comparator"):
     cell = layout.create_cell(name)
 
     # plan from probes
-    abba = probe(pair, "xm1", "xm2", "abba")
-    cross_probe = probe(pair, "xm3", "xm4", "abba")
-    clock_pair = probe(pair, "xm5", "xm6", "ab")
-    slave_cross_probe = probe(pair, "xm11", "xm10", "abba")
-    slave_input = probe(single, "xm8")
-    kick = probe(single, "xm16")
-    diode_probe = probe(single, "xm15", dummies=1)
+    abba = dev.probe(pair, "xm1", "xm2", "abba")
+    cross_probe = dev.probe(pair, "xm3", "xm4", "abba")
+    clock_pair = dev.probe(pair, "xm5", "xm6", "ab")
+    slave_cross_probe = dev.probe(pair, "xm11", "xm10", "abba")
+    slave_input = dev.probe(single, "xm8")
+    kick = dev.probe(single, "xm16")
+    diode_probe = dev.probe(single, "xm15", dummies=1)
 
     # tail rows, inside the ring's gap, tap and implant
     left = 0.5 + 0.5 + 0.125
@@ -185,7 +178,7 @@ def draw(layout, name="comparator"):
     outn_y = slave_in_top + 0.35
     outp_y = outn_y + 0.5
     loads_y = outp_y + LOADS_GAP
-    master_loads = probe(loads, "xr1", "xr2")
+    master_loads = dev.probe(loads, "xr1", "xr2")
     r_master = loads(cell, master_centre - master_loads.bbox.width() / 2, loads_y, "xr2", "xr1")
 
     # slave column: loads, cross pair and clock pair, with the bias diode beside it
@@ -195,7 +188,7 @@ def draw(layout, name="comparator"):
     x_inp = max(in8.bbox.right, inputs.bbox.right) + 0.35
     slave_left = x_inp + TRACK / 2 + 0.3
     slave_centre = slave_left + slave_cross_probe.bbox.width() / 2
-    slave_loads = probe(loads, "xr3", "xr4")
+    slave_loads = dev.probe(loads, "xr3", "xr4")
     r_slave = loads(cell, slave_centre - slave_loads.bbox.width() / 2, loads_y, "xr3", "xr4")
     x_outp = slave_centre - (x_masterp - x_mastern) / 2
     x_outn = slave_centre + (x_masterp - x_mastern) / 2

@@ -57,6 +57,13 @@ def snap(value):
     return round(round(value / GRID) * GRID, 3)
 
 
+def probe(draw, *args, **kwargs):
+    """Draw a device at the origin of a scratch layout to learn its size and terminal offsets."""
+    scratch = db.Layout()
+    scratch.dbu = 0.001
+    return draw(scratch.create_cell("probe"), 0, 0, *args, **kwargs)
+
+
 def rect(cell, layer, left, bottom, right, top):
     """Draw one rectangle on a named layer and return it as a DBox."""
     box = db.DBox(snap(left), snap(bottom), snap(right), snap(top))

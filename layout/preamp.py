@@ -54,12 +54,6 @@ SIDE_GAP = 3.0
 STAGE_MARGIN = 2.2
 
 
-def probe(draw, *args, **kwargs):
-    """Draw a device into a scratch layout to learn its size and terminal offsets."""
-    scratch = db.Layout()
-    return draw(scratch.create_cell("probe"), 0, 0, *args, **kwargs)
-
-
 def vertical(cell, x, y0, y1, width=WIRE, layer="met1"):
     return dv.rect(cell, layer, x - width / 2, min(y0, y1), x + width / 2, max(y0, y1))
 
@@ -122,16 +116,16 @@ def draw(layout, name="preamp"):
     tail_dummy_w = tail["w"] * 2 / tail["nf"]
 
     # drawn sizes
-    pair_probe = probe(dv.transistor_row, pair["w"], pair["l"], pair["nf"])
-    pair_dummy_probe = probe(dv.transistor_row, pair_dummy_w, pair["l"], 2)
-    tail_probe = probe(dv.transistor_row, tail["w"], tail["l"], tail["nf"])
-    tail_dummy_probe = probe(dv.transistor_row, tail_dummy_w, tail["l"], 2)
-    diode_probe = probe(dv.transistor_row, diode["w"], diode["l"], diode["nf"])
-    gain_probe = probe(dv.transistor_row, gain["w"], gain["l"], gain["nf"], pattern=interleave, dummies=2)
-    gain_tail_probe = probe(dv.transistor_row, gain_tail["w"], gain_tail["l"], gain_tail["nf"])
-    gain_load_probe = probe(dv.res_high_po, gain_load["w"], gain_load["l"], count=4)
-    degeneration_probe = probe(dv.res_high_po, degeneration["w"], degeneration["l"])
-    load_probe = probe(dv.res_high_po, load["w"], load["l"])
+    pair_probe = dv.probe(dv.transistor_row, pair["w"], pair["l"], pair["nf"])
+    pair_dummy_probe = dv.probe(dv.transistor_row, pair_dummy_w, pair["l"], 2)
+    tail_probe = dv.probe(dv.transistor_row, tail["w"], tail["l"], tail["nf"])
+    tail_dummy_probe = dv.probe(dv.transistor_row, tail_dummy_w, tail["l"], 2)
+    diode_probe = dv.probe(dv.transistor_row, diode["w"], diode["l"], diode["nf"])
+    gain_probe = dv.probe(dv.transistor_row, gain["w"], gain["l"], gain["nf"], pattern=interleave, dummies=2)
+    gain_tail_probe = dv.probe(dv.transistor_row, gain_tail["w"], gain_tail["l"], gain_tail["nf"])
+    gain_load_probe = dv.probe(dv.res_high_po, gain_load["w"], gain_load["l"], count=4)
+    degeneration_probe = dv.probe(dv.res_high_po, degeneration["w"], degeneration["l"])
+    load_probe = dv.probe(dv.res_high_po, load["w"], load["l"])
     pair_width, tail_width = pair_probe.bbox.width(), tail_probe.bbox.width()
 
     # unit pitch: two degeneration resistors, two pair devices, or a tail beside the diode
