@@ -70,7 +70,7 @@ def main():
     body += [crossing_text(index, channel, angle) for index, (channel, angle) in enumerate(CROSSINGS)]
     body += [angle_step("0", 0), "let pin = v(i_p)[last] - v(i_n)[last]", 'echo "pin_amplitude = $&pin"']
     netlist_header, netlist = bench.header()
-    # the sign-off run simulates the core's schematic here, because the extracted core takes four
+    # the sign-off run simulates the core's schematic here, because the extracted core takes ten
     # times as long (benches/extracted.toml runs it, outside CI)
     core = "" if "--extracted" in sys.argv else f".include {bench.ROOT}/circuits/core.sp"
     deck = DECK.format(header=netlist_header, netlist=netlist, core=core, root=bench.ROOT, stimulus=bench.STIMULUS,
