@@ -5,7 +5,7 @@ PYTHON_BASE ?= /usr/bin/python3
 
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup test layout phasor slope mismatch offsets decision model model_seeds agreement logic flow range crossings mismatch-extracted datasheet-runs plots signoff
+.PHONY: setup test layout phasor slope mismatch offsets decision model model_seeds agreement logic flow range mismatch-range crossings mismatch-extracted datasheet-runs plots signoff
 
 setup: $(VENV)/ready
 
@@ -45,6 +45,11 @@ logic flow: setup
 # the ends of the input range at the slow and fast corners, outside CI
 range: setup layout
 	signoff sim $(CONFIG) phasor --corner ss_hot,ss_cold,ff_cold --at amp=0.03,0.6 --out build/range
+
+# the mismatch samples at the ends of the input range, outside CI; the untrimmed converter misses
+# the 10 deg margin row at 30 mV, so this command ends with misses and exits 1
+mismatch-range: setup layout
+	signoff sim $(CONFIG) mismatch --corner tt --samples 20 --at amp=0.03,0.6 --out build/mismatch_range
 
 # the crossings of the ranges that the locked corners leave out, outside CI
 CROSSINGS := ss_cold_typ,ff_hot_low_supply,ss_cold_passives_low,ff_hot_passives_high

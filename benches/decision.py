@@ -10,18 +10,25 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from boophase import bench
 from boophase.measures import IncompleteResult, check_bracket, check_pin_amplitude, skew_ps, wrong_decisions
-from boophase.waveforms import decision_delay, read_wrdata, rising_edges
+from boophase.waveforms import capture_windows, decision_delay, read_wrdata, rising_edges
 
 HALF_BRACKET = 12.8e-3
 HALVINGS = 9
 # steps start 0.35 ns after a falling (sampling) clock edge
 START = bench.FIRST_FALL + 2 * bench.PERIOD + 0.35e-9
-SEARCH_STEP = 2 * bench.PERIOD
+SEARCH_STEP = bench.PERIOD
 SEQUENCE_STEP = bench.PERIOD
+# 20 ps gave the same trip points, delays and capture windows as 10 ps at tt (design notes)
+MAX_STEP = "20p"
 SKEW_OVERDRIVE = 10e-3
 FULL_SCALE = 0.6
 SMALL = 1e-3
 REPEATS = 8
+# Channels 0 and 2 see only I and only Q, and 1 and 3 lie at right angles, so each pair is searched
+# and timed at once. Channels 0 and 2 also alternate in their sequences, each deciding 1 mV while the
+# other takes its full-scale step; channels 1 and 3 take theirs one after the other, because a
+# full-scale step on one puts the other at its compressed 600 mV crossing.
+PAIRS = [(0, 2), (1, 3)]
 
 DECK = """boophase decision timing and 1 mV decisions
 .include {header}
@@ -32,6 +39,9 @@ DECK = """boophase decision timing and 1 mV decisions
 xdut i_p i_n q_p q_n clk_p clk_n iref code0 code1 code2 code3 clk_out vdd 0 boophase
 
 {code_loads}
+
+* KLU takes a quarter less time than the default solver on the extracted core, with the same results
+.options klu
 
 .control
 set num_threads=1
@@ -51,39 +61,96 @@ SAVED += [f"v(xdut.c{channel}{side})" for channel in range(4) for side in "pn"]
 SAVED += [f"v(xdut.d{channel})" for channel in range(4)]
 
 
-def overdrive_step(channel, overdrive, length):
-    """Pins set to an overdrive (volts, a control expression) along the channel's direction."""
-    angle = math.radians(45 * channel)
-    return bench.step(f"({overdrive}) * {math.cos(angle):.12f}", f"({overdrive}) * {math.sin(angle):.12f}", length)
+def pins(overdrives):
+    """I and Q (control expressions) that put each channel of {channel: overdrive} at its overdrive
+    along its own direction; the channels given must lie at right angles."""
+    i_terms, q_terms = [], []
+    for channel, overdrive in overdrives.items():
+        angle = math.radians(45 * channel)
+        i_terms.append(f"({overdrive}) * {math.cos(angle):.12f}")
+        q_terms.append(f"({overdrive}) * {math.sin(angle):.12f}")
+    return " + ".join(i_terms), " + ".join(q_terms)
 
 
-def search_text(channel):
-    decide = f"let decision = v(code{channel})[last] gt supply_level / 2\n"
-    lines = [f"* trip point of channel {channel}", f"let low = {-HALF_BRACKET}", f"let high = {HALF_BRACKET}",
-             overdrive_step(channel, "low", SEARCH_STEP) + decide, "let decision_low = decision",
-             overdrive_step(channel, "high", SEARCH_STEP) + decide, "let decision_high = decision",
-             f'echo "bracket {channel} $&decision_low $&decision_high"']
-    for _ in range(HALVINGS):
-        lines += ["let middle = (low + high) / 2", overdrive_step(channel, "middle", SEARCH_STEP) + decide,
-                  "if decision eq decision_low\n  let low = middle\nelse\n  let high = middle\nend"]
-    lines += [f"let trip{channel} = (low + high) / 2", f'echo "trip {channel} $&trip{channel}"']
-    return "\n".join(lines)
+def overdrive_step(overdrives, length):
+    return bench.step(*pins(overdrives), length)
+
+
+def decide(channel):
+    return f"let decision{channel} = v(code{channel})[last] gt supply_level / 2\n"
+
+
+def search_text():
+    """Trip points of the four channels by successive approximation, the two pairs in alternate
+    one-clock steps. A pair's decision reaches the capture flip-flops by the end of the other
+    pair's step, so each search still reads its decision two clocks after setting its input.
+    Returns the text and the read of the last step, which must follow one more step."""
+    lines = []
+    for pair in PAIRS:
+        for channel in pair:
+            lines += [f"let low{channel} = {-HALF_BRACKET}", f"let high{channel} = {HALF_BRACKET}"]
+
+    def read(pair, index):
+        text = ["".join(decide(channel) for channel in pair)]
+        for channel in pair:
+            if index == 0:
+                text.append(f"let decision_low{channel} = decision{channel}")
+            elif index == 1:
+                text += [f"let decision_high{channel} = decision{channel}",
+                         f'echo "bracket {channel} $&decision_low{channel} $&decision_high{channel}"']
+            else:
+                text.append(f"if decision{channel} eq decision_low{channel}\n  let low{channel} = middle{channel}\n"
+                            f"else\n  let high{channel} = middle{channel}\nend")
+            if index == HALVINGS + 1:
+                text += [f"let trip{channel} = (low{channel} + high{channel}) / 2", f'echo "trip {channel} $&trip{channel}"']
+        return "\n".join(text)
+
+    pending = None
+    for index in range(HALVINGS + 2):
+        for pair in PAIRS:
+            value = ("low", "high", "middle")[min(index, 2)]
+            if value == "middle":
+                lines += [f"let middle{channel} = (low{channel} + high{channel}) / 2" for channel in pair]
+            lines.append(overdrive_step({channel: f"{value}{channel}" for channel in pair}, SEARCH_STEP))
+            if pending:
+                lines.append(read(*pending))
+            pending = (pair, index)
+    return "\n".join(lines), read(*pending)
 
 
 def schedule():
-    """Every step after the searches as (channel, overdrive expression, kind, expected decision)."""
+    """Every step after the searches, one clock each, as a list of {channel: (level, kind, expected
+    decision)}; a level is (from_trip, volts), an overdrive from the trip point or a plain level."""
     steps = []
-    for channel in range(4):
-        trip = f"trip{channel}"
-        steps += [(channel, f"{trip} - {SKEW_OVERDRIVE}", "settle", None),
-                  (channel, f"{trip} + {SKEW_OVERDRIVE}", "rise", None),
-                  (channel, f"{trip} - {SKEW_OVERDRIVE}", "fall", None)]
-    for channel in range(4):
-        trip = f"trip{channel}"
-        for _ in range(REPEATS):
-            steps += [(channel, f"{FULL_SCALE}", "full", None), (channel, f"{trip} - {SMALL}", "small", 0),
-                      (channel, f"{-FULL_SCALE}", "full", None), (channel, f"{trip} + {SMALL}", "small", 1)]
+    for pair in PAIRS:
+        for kind, sign in (("settle", -1), ("rise", 1), ("fall", -1)):
+            steps.append({channel: ((True, sign * SKEW_OVERDRIVE), kind, None) for channel in pair})
+
+    def sequence():
+        return [((False, FULL_SCALE), "full", None), ((True, -SMALL), "small", 0),
+                ((False, -FULL_SCALE), "full", None), ((True, SMALL), "small", 1)] * REPEATS
+
+    # channel 2 runs one clock behind channel 0 and waits at its trip point for the first clock,
+    # so that the pins never leave the 600 mV range
+    first = sequence() + [((False, FULL_SCALE), "full", None)]
+    second = [((True, 0.0), "settle", None)] + sequence()
+    steps += [{0: a, 2: b} for a, b in zip(first, second)]
+    for channel in (1, 3):
+        steps += [{channel: step} for step in sequence()]
     return steps
+
+
+def expression(channel, level):
+    from_trip, volts = level
+    return f"trip{channel} + {volts}" if from_trip else f"{volts}"
+
+
+def projection(step, channel, trips):
+    """Input of a channel along its own direction at the pins during a step."""
+    total = 0.0
+    for other, ((from_trip, volts), _, _) in step.items():
+        total += (trips[other] + volts if from_trip else volts) * math.cos(math.radians(45 * (channel - other)))
+    return total
 
 
 def falling_edges(time, signal):
@@ -94,15 +161,18 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
     steps = schedule()
-    search_end = START + 4 * (HALVINGS + 2) * SEARCH_STEP
+    search_end = START + len(PAIRS) * (HALVINGS + 2) * SEARCH_STEP
     stop_time = search_end + (len(steps) + 3) * SEQUENCE_STEP
 
-    body = [bench.start(START, f"{stop_time:.4g}"), f"let supply_level = {vdd}"]
-    body += [search_text(channel) for channel in range(4)]
+    search, last_read = search_text()
+    body = [bench.start(START, f"{stop_time:.4g}", MAX_STEP), f"let supply_level = {vdd}", search]
     pin_printed = False
-    for channel, overdrive, kind, _ in steps:
-        body.append(overdrive_step(channel, overdrive, SEQUENCE_STEP))
-        if kind == "full" and channel == 0 and not pin_printed:
+    for index, step in enumerate(steps):
+        body.append(overdrive_step({channel: expression(channel, level) for channel, (level, _, _) in step.items()},
+                                   SEQUENCE_STEP))
+        if index == 0:
+            body.append(last_read)
+        if not pin_printed and step.get(0, (None, None))[1] == "full":
             body += ["let pin = v(i_p)[last] - v(i_n)[last]", 'echo "pin_amplitude = $&pin"']
             pin_printed = True
     body.append(f"let stepend = stepend + {3 * SEQUENCE_STEP}\ndelete all\nstop when time > $&stepend\nresume")
@@ -129,48 +199,54 @@ def main():
     delays = []
     expected = []
     observed = []
+    driven = {channel: set() for channel in range(4)}
     try:
         check_pin_amplitude(pin, FULL_SCALE)
         for channel in range(4):
             if channel not in brackets or channel not in trips:
                 raise IncompleteResult(f"channel {channel} has no trip search result")
             check_bracket(*brackets[channel])
-        for index, (channel, _, kind, wanted) in enumerate(steps):
+        for index, step in enumerate(steps):
             begin = search_end + index * SEQUENCE_STEP
-            sample = clock_falls[clock_falls > begin][0]
-            if kind in ("rise", "fall"):
-                delay = decision_delay(time, data[f"v(xdut.c{channel}p)"], data[f"v(xdut.c{channel}n)"],
-                                       kind == "rise", sample, bench.PERIOD)
-                if delay is None:
-                    raise IncompleteResult(f"channel {channel} output did not {kind} after its 10 mV step")
-                delays.append(1e12 * delay)
-            if kind == "small":
-                capture = clock_out_rises[clock_out_rises > sample][0]
-                level = np.interp(capture + bench.PERIOD / 2, time, data[f"v(code{channel})"])
-                if 0.1 * vdd < level < 0.9 * vdd:
-                    raise IncompleteResult(f"code{channel} undecided at {capture * 1e9:.2f} ns")
-                expected.append(wanted)
-                observed.append(int(level > vdd / 2))
+            sample_index = int(np.searchsorted(clock_falls, begin, side="right"))
+            sample = clock_falls[sample_index]
+            for channel in range(4):
+                if abs(projection(step, channel, trips) - trips[channel]) > 0.99 * SMALL:
+                    driven[channel].add(sample_index)
+            for channel, (_, kind, wanted) in sorted(step.items()):
+                if kind in ("rise", "fall"):
+                    delay = decision_delay(time, data[f"v(xdut.c{channel}p)"], data[f"v(xdut.c{channel}n)"],
+                                           kind == "rise", sample, bench.PERIOD)
+                    if delay is None:
+                        raise IncompleteResult(f"channel {channel} output did not {kind} after its 10 mV step")
+                    delays.append((channel, kind, 1e12 * delay))
+                if kind == "small":
+                    capture = clock_out_rises[clock_out_rises > sample][0]
+                    level = np.interp(capture + bench.PERIOD / 2, time, data[f"v(code{channel})"])
+                    if 0.1 * vdd < level < 0.9 * vdd:
+                        raise IncompleteResult(f"code{channel} undecided at {capture * 1e9:.2f} ns")
+                    expected.append(wanted)
+                    observed.append(int(level > vdd / 2))
+        delays = [delay for _, _, delay in sorted(delays, key=lambda item: (item[0], item[1] == "fall"))]
         skew = skew_ps(delays)
         wrong = wrong_decisions(expected, observed)
     except (IncompleteResult, IndexError) as error:
         print(f"decision: incomplete, {error}")
         return 1
 
-    # capture windows: data edges at the flip-flop inputs against the clk_out edges around them,
-    # over the sequences only, since the searches end in deliberately marginal decisions
-    setup = []
-    hold = []
-    for channel in range(4):
-        for edge in np.concatenate([rising_edges(time, data[f"v(xdut.d{channel})"], vdd / 2),
-                                    falling_edges(time, data[f"v(xdut.d{channel})"] - vdd / 2)]):
-            if edge < search_end:
-                continue
-            before = clock_out_rises[clock_out_rises < edge]
-            after = clock_out_rises[clock_out_rises > edge]
-            if len(before) and len(after):
-                hold.append(edge - before[-1])
-                setup.append(after[0] - edge)
+    # Capture windows over the sequences only, since the searches end in deliberately marginal
+    # decisions. A channel within 1 mV of its trip point, as an untested one often is, may
+    # regenerate for as long as it likes, so only decisions at 1 mV or more count.
+    edges = {channel: [edge for edge in np.concatenate([rising_edges(time, data[f"v(xdut.d{channel})"], vdd / 2),
+                                                        falling_edges(time, data[f"v(xdut.d{channel})"] - vdd / 2)])
+                       if edge > search_end] for channel in range(4)}
+    try:
+        setup, hold = capture_windows(edges, clock_out_rises, clock_falls, driven)
+        if len(setup) < len(observed):
+            raise ValueError(f"{len(setup)} data edges of driven decisions, fewer than the {len(observed)} judged decisions")
+    except ValueError as error:
+        print(f"decision: incomplete, {error}")
+        return 1
 
     print(f"pin amplitude of the 600 mV step {1000 * pin:.1f} mV, pin-to-EMF ratio {ratio:.4f}")
     for channel in range(4):
@@ -180,6 +256,9 @@ def main():
           f"and after them by at least {1e9 * min(hold):.3f} ns")
     print(f"capture_setup_window_ns = {1e9 * min(setup):.3f}")
     print(f"capture_hold_window_ns = {1e9 * min(hold):.3f}")
+    print(f"{sum(len(times) for times in edges.values()) - len(setup)} data edges of channels within 1 mV of their "
+          "trip point are not counted in the capture windows")
+    print(f"capture_edges = {len(setup)}")
     print(f"timed_crossings = {len(delays)}")
     print(f"cases_judged = {len(observed)}")
     print(f"skew_ps = {skew:.1f}")

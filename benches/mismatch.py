@@ -1,3 +1,4 @@
+import math
 import os
 import re
 import sys
@@ -8,9 +9,24 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from boophase import bench
 from boophase.measures import IncompleteResult, check_bracket, check_pin_amplitude, phase_accuracy, trip_widths
 
-AMPLITUDE = 0.1
-HALF_BRACKET_DEG = 25.6
-HALVINGS = 9
+# the row's amplitude at the pins; a run without one fails in main
+AMPLITUDE = float(os.environ.get("SIGNOFF_AMP", "nan"))
+# Each search brackets its crossing by at least 20 mV of channel offset at the pins (3.4 sigma of
+# the worst channel), so the bracket doubles at low amplitude, with one more halving to keep 0.1 deg.
+OFFSET_RANGE = 0.02
+
+
+def search_size(amplitude):
+    """Half-width (deg) and halvings of each trip-angle search at an amplitude (V)."""
+    half, halvings = 25.6, 9
+    while amplitude * math.sin(math.radians(half)) < OFFSET_RANGE:
+        half, halvings = 2 * half, halvings + 1
+        if half >= 90:
+            raise ValueError(f"no trip-angle bracket covers {1000 * OFFSET_RANGE:.0f} mV at {1000 * amplitude:.1f} mV")
+    return half, halvings
+
+
+HALF_BRACKET_DEG, HALVINGS = search_size(AMPLITUDE) if math.isfinite(AMPLITUDE) else (25.6, 9)
 # steps start on rising clock edges, so the decision read at the end of a step was taken 1 ns earlier
 START = 4.54e-9
 STEP = 4e-9
@@ -78,7 +94,11 @@ def trip_results(output):
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    body = [bench.start(START, "400n")]
+    if not math.isfinite(AMPLITUDE):
+        print("mismatch: no amplitude, SIGNOFF_AMP is not set")
+        return 1
+    stop = START + (len(CROSSINGS) * (HALVINGS + 2) + 2) * STEP
+    body = [bench.start(START, f"{stop:.4g}")]
     body += [crossing_text(index, channel, angle) for index, (channel, angle) in enumerate(CROSSINGS)]
     body += [angle_step("0", 0, ""), "let pin = v(i_p)[last] - v(i_n)[last]", 'echo "pin_amplitude = $&pin"']
     netlist_header, netlist = bench.header()

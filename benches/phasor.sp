@@ -65,6 +65,9 @@ adecoder_out [d_phase2 d_phase1 d_phase0 d_bubble] [phase2 phase1 phase0 bubble]
 * dfxtp_1 output transitions of 47 and 30 ps (20-80 %) as full ramps
 .model decoder_out dac_bridge out_low=0 out_high={vdd} t_rise=79p t_fall=51p
 
+* KLU, faster than the default solver on the extracted core, with the same 200 states and power
+.options klu
+
 .control
 set num_threads=1
 * xspice devices cut trtol to 1 (15 % more time steps here), so it is set back to the default of 7

@@ -84,9 +84,9 @@ def step(i, q, length):
     return STEP.format(i=i, q=q, length=length)
 
 
-def start(first_end, stop_time):
+def start(first_end, stop_time, max_step="10p"):
     """Control text that opens the transient and pauses it at first_end."""
-    return f"stop when time > {first_end}\ntran 10p {stop_time}\nlet stepend = {first_end}\n"
+    return f"stop when time > {first_end}\ntran 10p {stop_time} 0 {max_step}\nlet stepend = {first_end}\n"
 
 
 def header():

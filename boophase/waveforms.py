@@ -133,3 +133,30 @@ def sample_words(time, clock, codes, vdd, delay):
         else:
             words.append(None)
     return words
+
+
+def capture_windows(edges, clock_out_rises, sampling_edges, driven, decision_time=0.25e-9):
+    """Setup and hold windows of the capture flip-flops, as two lists in seconds.
+
+    edges maps each channel to the times of its data edges at the flip-flop input, and driven
+    maps it to the indices of the sampling edges at which that channel was driven away from its
+    trip point. Each data edge belongs to the last sampling edge at least decision_time before it.
+    Only edges of driven decisions count, because a channel left at its trip point regenerates
+    for as long as it likes. An edge counts once a clk_out rise lies on either side of it.
+    """
+    rises = np.sort(np.asarray(clock_out_rises, dtype=float))
+    samples = np.sort(np.asarray(sampling_edges, dtype=float))
+    setup, hold = [], []
+    for channel, times in edges.items():
+        for edge in np.asarray(times, dtype=float):
+            index = int(np.searchsorted(samples, edge - decision_time)) - 1
+            if index < 0 or index not in driven.get(channel, ()):
+                continue
+            before = rises[rises < edge]
+            after = rises[rises > edge]
+            if len(before) and len(after):
+                hold.append(edge - before[-1])
+                setup.append(after[0] - edge)
+    if not setup:
+        raise ValueError("no data edge of a driven decision lies between two clk_out edges")
+    return setup, hold

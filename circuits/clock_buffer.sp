@@ -13,7 +13,7 @@ xm7 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=3 ad=2.32 as=2.32 
 * 667 ohm, 0.4 V swing a side at 0.6 mA, high at vdd for the clock converter
 xr3 vdd convp vss sky130_fd_pr__res_high_po w=1.41 l=1.69
 xr4 vdd convn vss sky130_fd_pr__res_high_po w=1.41 l=1.69
-* 48 um pair holds the tail 0.3 V above vdsat at ss_cold from the fixed 1.1 V pin common mode
+* 48 um pair holds the tail 0.23 V above vdsat at ss_cold from the fixed 1.1 V pin common mode
 xm1 convn clk_p tail1 vss sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
 xm2 convp clk_n tail1 vss sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
 * 0.6 mA tail, 12 times the diode

@@ -14,10 +14,11 @@ xr2 vdd mastern vss sky130_fd_pr__res_high_po w=2.85 l=4.59
 * 1 mV decisions after full scale wrong at ss_hot once the drawn core's wiring was added
 xm1 mastern inp sourcein vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 xm2 masterp inn sourcein vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-* cross pair, half the input width to keep the latch nodes light, same length for matching
+* cross pair, input width at twice the length: l 0.3 halves its threshold mismatch and its
+* short-channel spread, which at 8/0.15 gave a third of the comparator's offset
 xm3 mastern masterp sourcecross vss sky130_fd_pr__nfet_01v8 w=16 l=0.3 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 xm4 masterp mastern sourcecross vss sky130_fd_pr__nfet_01v8 w=16 l=0.3 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-* clock pair, 14 um keeps the tail 0.15 V above vdsat at ss_hot
+* clock pair, 14 um keeps the tail 0.13 V above vdsat at ss_hot (headroom bench)
 xm5 sourcein clkp tailmaster vss sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16
 xm6 sourcecross clkn tailmaster vss sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16
 * 0.6 mA tail, 12 times the diode, L 0.5 at low density for a small vdsat

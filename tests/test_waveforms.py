@@ -191,3 +191,49 @@ def test_decision_delay_finds_the_first_crossing_in_its_direction():
     assert decision_delay(time, positive, negative, True, 0.5, 2.0) == pytest.approx(1.0)
     assert decision_delay(time, positive, negative, False, 0.5, 4.0) == pytest.approx(3.0)
     assert decision_delay(time, positive, negative, False, 0.5, 2.0) is None
+
+
+# capture windows
+
+def test_capture_windows_of_driven_decisions():
+    from boophase.waveforms import capture_windows
+
+    samples = [1.0, 3.0, 5.0]
+    rises = [0.0, 2.0, 4.0, 6.0]
+    edges = {0: [1.5, 3.9], 1: [5.5]}
+    setup, hold = capture_windows(edges, rises, samples, {0: {0, 1}, 1: {2}}, decision_time=0.25)
+    assert setup == pytest.approx([0.5, 0.1, 0.5])
+    assert hold == pytest.approx([1.5, 1.9, 1.5])
+
+
+def test_capture_windows_leave_out_undriven_channels():
+    from boophase.waveforms import capture_windows
+
+    samples = [1.0, 3.0]
+    rises = [0.0, 2.0, 4.0]
+    # channel 1 sits at its trip point at the second sampling edge and decides late
+    edges = {0: [1.5], 1: [3.95]}
+    setup, _ = capture_windows(edges, rises, samples, {0: {0}, 1: {0}}, decision_time=0.25)
+    assert setup == pytest.approx([0.5])
+    setup, _ = capture_windows(edges, rises, samples, {0: {0}, 1: {1}}, decision_time=0.25)
+    assert min(setup) == pytest.approx(0.05)
+
+
+def test_capture_windows_belong_to_the_sampling_edge_before_the_decision_time():
+    from boophase.waveforms import capture_windows
+
+    # an edge 0.1 after the second sampling edge came from the first one
+    setup, _ = capture_windows({0: [3.1]}, [0.0, 2.0, 4.0], [1.0, 3.0], {0: {0}}, decision_time=0.25)
+    assert setup == pytest.approx([0.9])
+    with pytest.raises(ValueError):
+        capture_windows({0: [3.1]}, [0.0, 2.0, 4.0], [1.0, 3.0], {0: {1}}, decision_time=0.25)
+
+
+def test_capture_windows_need_an_edge():
+    from boophase.waveforms import capture_windows
+
+    with pytest.raises(ValueError):
+        capture_windows({0: []}, [0.0, 2.0], [1.0], {0: {0}})
+    # an edge with no clk_out rise after it is not a window
+    with pytest.raises(ValueError):
+        capture_windows({0: [2.5]}, [0.0, 2.0], [1.0], {0: {0}})
