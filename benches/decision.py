@@ -18,8 +18,9 @@ HALVINGS = 9
 START = bench.FIRST_FALL + 2 * bench.PERIOD + 0.35e-9
 SEARCH_STEP = bench.PERIOD
 SEQUENCE_STEP = bench.PERIOD
-# 20 ps gave the same trip points, delays and capture windows as 10 ps at tt (design notes)
-MAX_STEP = "20p"
+# 40 ps steps: trip points within one search step, delays within 2 ps and capture windows within
+# 7 ps of 20 ps steps at tt and ss_hot, in two thirds of the time (design notes)
+MAX_STEP = "40p"
 SKEW_OVERDRIVE = 10e-3
 FULL_SCALE = 0.6
 SMALL = 1e-3
