@@ -24,7 +24,7 @@ SIZES = {
 TAIL_ROWS = 2
 WIDE = 1.0
 TRACK = 0.5
-RAIL = 1.5
+RAIL = 2.8
 MARGIN = 1.125
 
 
@@ -45,10 +45,17 @@ def _port(cell, name, box):
     dv.label(cell, name, box.center().x, box.center().y, "met2")
 
 
-def draw(layout):
-    """Draw the clock buffer into a layout and return its cell, origin at the lower left corner."""
+def draw(layout, taps=None):
+    """Draw the clock buffer into a layout and return its cell, origin at the lower left corner; taps, if given, collects (rail, x, device)."""
     cell = layout.create_cell("clock_buffer")
-    x0 = y0 = MARGIN
+
+    def tap(rail, x, device):
+        if taps is not None:
+            taps.append((rail, x, device))
+
+    # the vss rail covers the ring's lower side
+    x0 = MARGIN
+    y0 = MARGIN + RAIL - 1.5
 
     # tail rows: stage 1 tail and bias diode, then the stage 2 tail
     w, l, nf = SIZES["xm3"]
@@ -132,6 +139,10 @@ def draw(layout):
         dv.rect(cell, "met1", ring_left, row["s"].bottom, row["s"].left, row["s"].top)
     for row in [diode, *tail2]:
         dv.rect(cell, "met1", row["s"].right, row["s"].bottom, ring_right, row["s"].top)
+    tap("vss", ring["left"].center().x, "stage1_tail")
+    tap("vss", ring["left"].center().x, "stage2_tail_half")
+    tap("vss", ring["right"].center().x, "stage2_tail_half")
+    tap("vss", ring["right"].center().x, "diode")
 
     # bias: xm3 gate to the diode drain, diode gate to its drain, xm6 gates to a trunk
     dv.rect(cell, "met1", tail1["g"].left, tail1["g"].bottom, diode["d"].left + 0.2, tail1["g"].top)
@@ -182,7 +193,8 @@ def draw(layout):
     dv.rect(cell, "met1", loads2["b0"].left, loads2["b0"].bottom, shift["b"].right, loads2["b0"].top)
 
     # supply straps to vdd on met2
-    for head in (loads1["b0"], loads1["b1"], shift["a"]):
+    for head, device in ((loads1["b0"], "stage1_load p"), (loads1["b1"], "stage1_load n"), (shift["a"], "shift")):
+        tap("vdd", head.center().x, device)
         strap = head.width() - 0.4
         _vertical(cell, "met2", head.center().x, head.center().y, height, strap)
         _stack(cell, head.center().x, head.center().y, strap, head.height() - 0.2)

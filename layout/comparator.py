@@ -17,8 +17,8 @@ SIZES = {
     "xm7": (288, 0.5, 72),
     "xm8": (8, 0.15, 2),
     "xm9": (8, 0.15, 2),
-    "xm10": (6, 0.15, 4),
-    "xm11": (6, 0.15, 4),
+    "xm10": (6, 0.15, 2),
+    "xm11": (6, 0.15, 2),
     "xm12": (10, 0.15, 2),
     "xm13": (10, 0.15, 2),
     "xm14": (192, 0.5, 48),
@@ -44,6 +44,7 @@ PAD_GAP = 0.3
 CENTRE_GAP = 0.6
 LOADS_GAP = 0.35
 SLAVE_GAP = 0.75
+RAIL = 2.8
 
 
 def sizes(first, second=None):
@@ -126,21 +127,25 @@ def centre(area):
     return area.center().y
 
 
-def draw(layout, name="comparator"):
+def draw(layout, name="comparator", taps=None):
     cell = layout.create_cell(name)
+
+    def tap(rail, x, device):
+        if taps is not None:
+            taps.append((rail, x, device))
 
     # plan from probes
     abba = dev.probe(pair, "xm1", "xm2", "abba")
     cross_probe = dev.probe(pair, "xm3", "xm4", "abba")
     clock_pair = dev.probe(pair, "xm5", "xm6", "ab")
-    slave_cross_probe = dev.probe(pair, "xm11", "xm10", "abba")
+    slave_cross_probe = dev.probe(pair, "xm11", "xm10", "ab")
     slave_input = dev.probe(single, "xm8")
     kick = dev.probe(single, "xm16")
     diode_probe = dev.probe(single, "xm15", dummies=1)
 
-    # tail rows, inside the ring's gap, tap and implant
+    # tail rows, inside the ring's gap, tap and implant, with the ring's lower side under the vss rail
     left = 0.5 + 0.5 + 0.125
-    y = left
+    y = left + RAIL - 1.5
     tails = []
     for name in TAIL_ROWS:
         tails.append((name, single(cell, left, y, name, dummies=1, fingers=TAIL_FINGERS)))
@@ -194,7 +199,7 @@ def draw(layout, name="comparator"):
     x_outn = slave_centre + (x_masterp - x_mastern) / 2
     # the slave clock pair sits right of centre so that its pads clear the output tracks
     slave_clock = pair(cell, x_outn + TRACK / 2 + 0.2 - clock_pair["ga"].left, rows_y, "xm12", "xm13", "ab")
-    slave_cross = pair(cell, slave_left, slave_clock.bbox.top + ROW_GAP, "xm11", "xm10", "abba")
+    slave_cross = pair(cell, slave_left, slave_clock.bbox.top + ROW_GAP, "xm11", "xm10", "ab")
     diode = single(cell, tails[0][1].bbox.right - diode_probe.bbox.width(),
                    slave_in_y - 0.85 - diode_probe.bbox.height(), "xm15", dummies=1)
 
@@ -251,8 +256,12 @@ def draw(layout, name="comparator"):
         via(cell, x, centre(head))
     via(cell, x_outp, outp_y)
     via(cell, x_outn, outn_y)
-    via(cell, x_outp, centre(slave_cross["da"]))
-    via(cell, x_outn, centre(slave_cross["db"]))
+    # the two-finger cross pair is narrower than the track spacing, so its drain buses reach out to the tracks
+    da, db_ = slave_cross["da"], slave_cross["db"]
+    box(cell, "met1", min(da.left, x_outp - 0.16), da.bottom, da.right, da.top)
+    box(cell, "met1", db_.left, db_.bottom, max(db_.right, x_outn + 0.16), db_.top)
+    via(cell, x_outp, centre(da))
+    via(cell, x_outn, centre(db_))
     jog(cell, x_outp, slave_cross["gb"])
     jog(cell, x_outn, slave_cross["ga"])
 
@@ -291,17 +300,21 @@ def draw(layout, name="comparator"):
     # substrate ring and rails
     ring = dev.tap_ring(cell, cell.dbbox())
     width = ring.bbox.right
-    top = ring.bbox.top + 0.2 + 1.5
-    vss = box(cell, "met1", 0, 0, width, 1.5)
-    vdd = box(cell, "met1", 0, top - 1.5, width, top)
+    top = ring.bbox.top + 0.2 + RAIL
+    vss = box(cell, "met1", 0, 0, width, RAIL)
+    vdd = box(cell, "met1", 0, top - RAIL, width, top)
     dev.label(cell, "vss", vss.center().x, vss.center().y)
     dev.label(cell, "vdd", vdd.center().x, vdd.center().y)
     for name, tail in tails:
         box(cell, "met1", ring["left"].left, tail["s"].bottom, tail["s"].right, tail["s"].top)
     box(cell, "met1", diode["s"].left, diode["s"].bottom, ring["right"].right, diode["s"].top)
+    tap("vss", ring["left"].center().x, "tails")
+    tap("vss", ring["right"].center().x, "diode")
 
     # loads to vdd
-    for head in (r_master["b0"], r_master["b1"], r_slave["b0"], r_slave["b1"]):
+    for head, device in ((r_master["b0"], "master_load n"), (r_master["b1"], "master_load p"),
+                         (r_slave["b0"], "slave_load p"), (r_slave["b1"], "slave_load n")):
+        tap("vdd", head.center().x, device)
         dev.via_stack(cell, head, "met1", "met2")
         box(cell, "met2", head.left, head.bottom, head.right, top)
         dev.via_stack(cell, db.DBox(head.left, vdd.bottom, head.right, vdd.top), "met1", "met2")

@@ -14,20 +14,29 @@ OUT = Path(__file__).resolve().parent.parent / "build" / "layout"
 
 SIGNAL = 0.6
 CLOCK = 0.8
-STRAP = 3.0
-# left edges of comparators 0 and 1 (2 and 3 are their mirror images about the core centre); the
-# spacing keeps each clock branch point clear of comparator 0's output and bias routes
-COMPARATOR_X = [8.0, 60.0]
-# between comparator 1 and the clock buffer, room for the preamp bias route
-BUFFER_GAP = 5.5
-CLOCK_Y = 3.0
-COMPARATOR_Y = 56.0
-CHANNEL = 14.0
-# clock stubs leave each comparator's clock ports sideways by these lengths before going down
-STUB = {"clkp": 0.9, "clkn": 2.4}
-BRANCH_DROP = {"clkp": 2.0, "clkn": 3.6}
-# preamp to comparator tracks, top first; o0p must sit above o0n because its port lies beside comparator 0's inn
-TRACKS = ["o0p", "o0n", "o1p", "o1n", "o2p", "o2n", "o3p", "o3n", "ibias"]
+MARGIN = 1.0
+# supply straps at each side, vss outside and vdd inside, on met2 and met3
+STRAP = 4.0
+STRAP_GAP = 1.0
+STRAP_LAYERS = ("met2", "met3")
+# between the inner strap and the first block
+CLEARANCE = 1.0
+# comparators 0 and 1 face each other across this gap, where their clock ports meet
+PAIR_GAP = 4.0
+CHANNEL = 6.0
+# channel levels above the comparator row, for the preamp to comparator routes of each side
+LEVEL_PITCH = 1.2
+LEVELS = {
+    "o1p": 4, "o1n": 3, "o0p": 2, "o0n": 1,
+    "o3p": 4, "o3n": 3, "o2p": 2, "o2n": 1,
+}
+# clock trunks leave the buffer's side ports on met3 jogs this far out, latchn nearer the buffer
+JOG = {"latchn": 1.5, "latchp": 3.0}
+# trunks run over the inner comparators on met4, offset from the clock lines they join
+TRUNK_OFFSET = 0.55
+# the buffer's vdd rail is tied up to the row's vdd rail by a strap at each end; met1 of 3 um or more
+# would need the wide-metal spacing
+BUFFER_STRAP = 2.8
 
 
 def ports(cell):
@@ -48,11 +57,16 @@ class Placed:
         width = cell.dbbox().width()
         trans = db.DTrans(db.DTrans.M90, db.DVector(x + width, y)) if mirror else db.DTrans(db.DVector(x, y))
         top.insert(db.DCellInstArray(cell.cell_index(), trans))
+        self.trans = trans
         self.box = cell.dbbox().transformed(trans)
         self.ports = {name: [trans * point for point in points] for name, points in ports(cell).items()}
 
     def __getitem__(self, name):
         return self.ports[name][0]
+
+    def side(self, name, right):
+        """The port of that name on the block's left or right side."""
+        return (max if right else min)(self.ports[name], key=lambda point: point.x)
 
 
 def square(point, size):
@@ -71,8 +85,10 @@ def horizontal(top, layer, y, x0, x1, width=SIGNAL):
     dv.rect(top, layer, min(x0, x1) - width / 2, y - width / 2, max(x0, x1) + width / 2, y + width / 2)
 
 
-def route(top, start, end, track, width=SIGNAL):
-    """met2 port to met2 port: met3 down or up to a met4 track, across, and met3 to the other port."""
+def route(top, start, end, track, width=SIGNAL, spur=0.0):
+    """met2 port to met2 port: met3 down or up to a met4 track, across, and met3 to the other port.
+
+    spur runs the track on past its start (negative) or past its end (positive) by that length."""
     stack(top, start, "met2", "met3", width)
     stack(top, end, "met2", "met3", width)
     vertical(top, "met3", start.x, start.y, track, width)
@@ -80,7 +96,10 @@ def route(top, start, end, track, width=SIGNAL):
     if abs(start.x - end.x) > 1e-6:
         stack(top, db.DPoint(start.x, track), "met3", "met4", width)
         stack(top, db.DPoint(end.x, track), "met3", "met4", width)
-        horizontal(top, "met4", track, start.x, end.x, width)
+        direction = 1 if end.x > start.x else -1
+        first = start.x - direction * max(0.0, -spur)
+        last = end.x + direction * max(0.0, spur)
+        horizontal(top, "met4", track, first, last, width)
 
 
 def pin(top, name, point, edge_y):
@@ -90,53 +109,85 @@ def pin(top, name, point, edge_y):
     dv.label(top, name, point.x, edge_y, "met3")
 
 
-def draw(layout):
+def draw(layout, supply=None):
+    """Draw the core into layout; supply, if given, receives its rails, straps, links and taps for the drop estimate."""
     top = layout.create_cell("core")
-    amplifier = preamp.draw(layout)
-    latch = comparator.draw(layout)
-    clock = clock_buffer.draw(layout)
+    taps = {"preamp": [], "comparator": [], "clock_buffer": []}
+    amplifier = preamp.draw(layout, taps=taps["preamp"])
+    latch = comparator.draw(layout, taps=taps["comparator"])
+    clock = clock_buffer.draw(layout, taps=taps["clock_buffer"])
+    latch_width, clock_width = latch.dbbox().width(), clock.dbbox().width()
 
-    # placement
-    centre = dv.snap(COMPARATOR_X[1] + latch.dbbox().width() + BUFFER_GAP + clock.dbbox().width() / 2)
-    width = 2 * centre
-    edges = COMPARATOR_X + [2 * centre - x - latch.dbbox().width() for x in reversed(COMPARATOR_X)]
-    comparators = [Placed(top, latch, x, COMPARATOR_Y, mirror=index >= 2) for index, x in enumerate(edges)]
-    buffer = Placed(top, clock, centre - clock.dbbox().width() / 2, CLOCK_Y)
-    preamp_y = COMPARATOR_Y + latch.dbbox().height() + CHANNEL
+    # x plan: straps, then the preamp centred; comparators 0 and 1 mirror images about their clock
+    # branch point, 2 and 3 the mirror images of 1 and 0 about the centre, the clock buffer between
+    inner = 2 * STRAP + STRAP_GAP
+    width = dv.snap(2 * (inner + CLEARANCE / 2) + amplifier.dbbox().width())
+    centre = width / 2
+    left = [inner + CLEARANCE, inner + CLEARANCE + latch_width + PAIR_GAP]
+    edges = left + [width - x - latch_width for x in reversed(left)]
+    mirrored = [True, False, True, False]
+
+    # y plan: comparator row with the buffer at its foot, channel, preamp
+    row_y = MARGIN
+    comparators = [Placed(top, latch, x, row_y, mirror) for x, mirror in zip(edges, mirrored)]
+    buffer = Placed(top, clock, centre - clock_width / 2, row_y)
+    row_top = row_y + latch.dbbox().height()
+    preamp_y = row_top + CHANNEL
     amplifier_placed = Placed(top, amplifier, centre - amplifier.dbbox().width() / 2, preamp_y)
-    height = preamp_y + amplifier.dbbox().height() + 1.0
+    height = preamp_y + amplifier.dbbox().height() + MARGIN
 
-    # preamp to comparators
-    for index, name in enumerate(TRACKS[:-1]):
+    # Preamp to comparators. The shorter route of each channel runs on to the length of the other, back
+    # past its preamp port or else past its comparator port, clear of the straps and of the tracks of
+    # other channels on its own and the next levels.
+    ends = {}
+    for name in LEVELS:
         channel, side = int(name[1]), name[2]
-        track = preamp_y - 1.5 - 1.2 * index
-        route(top, amplifier_placed[name], comparators[channel]["inp" if side == "p" else "inn"], track)
+        ends[name] = (amplifier_placed[name], comparators[channel]["inp" if side == "p" else "inn"])
+    spans = {name: sorted((start.x, end.x)) for name, (start, end) in ends.items()}
+    for name, level in LEVELS.items():
+        start, end = ends[name]
+        other = ends[name[:2] + ("n" if name[2] == "p" else "p")]
+        length = max(0.0, abs(other[1].x - other[0].x) - abs(end.x - start.x))
+        direction = 1 if end.x > start.x else -1
+        spur = 0.0
+        if length > 0:
+            for candidate in (-length, length):
+                tip = start.x - direction * length if candidate < 0 else end.x + direction * length
+                low, high = sorted((tip, start.x if candidate < 0 else end.x))
+                clear = inner + CLEARANCE < low and high < width - inner - CLEARANCE and not any(
+                    abs(LEVELS[other_name] - level) <= 1 and other_name[1] != name[1]
+                    and spans[other_name][0] - 1.0 < high and low < spans[other_name][1] + 1.0
+                    for other_name in LEVELS
+                )
+                if clear:
+                    spur = candidate
+                    break
+            else:
+                raise ValueError(f"no room to match the length of {name}")
+        track = row_top + level * LEVEL_PITCH
+        route(top, start, end, track, spur=spur)
 
-    # clock tree: from each side of the buffer a trunk to a branch point midway between
-    # two comparators, then one branch to both, so that every comparator sees the same route
-    for net, port in (("latchp", "clkp"), ("latchn", "clkn")):
-        for side in (0, 1):
-            pair = comparators[2 * side:2 * side + 2]
-            outward = -1 if side == 0 else 1
-            leaves = []
-            for placed in pair:
-                port_point = placed[port]
-                leaf_x = port_point.x + outward * STUB[port]
-                horizontal(top, "met2", port_point.y, port_point.x, leaf_x, SIGNAL)
-                stack(top, db.DPoint(leaf_x, port_point.y), "met2", "met3")
-                leaves.append(db.DPoint(leaf_x, port_point.y))
-            branch_y = COMPARATOR_Y - BRANCH_DROP[port]
-            branch_x = (leaves[0].x + leaves[1].x) / 2
-            for leaf in leaves:
-                vertical(top, "met3", leaf.x, leaf.y, branch_y, CLOCK)
-                stack(top, db.DPoint(leaf.x, branch_y), "met3", "met4", CLOCK)
-            horizontal(top, "met4", branch_y, leaves[0].x, leaves[1].x, CLOCK)
-            source = min(buffer.ports[net], key=lambda point: abs(point.x - branch_x))
-            stack(top, source, "met2", "met4", CLOCK)
-            horizontal(top, "met4", source.y, source.x, branch_x, CLOCK)
-            stack(top, db.DPoint(branch_x, source.y), "met3", "met4", CLOCK)
-            stack(top, db.DPoint(branch_x, branch_y), "met3", "met4", CLOCK)
-            vertical(top, "met3", branch_x, source.y, branch_y, CLOCK)
+    # Clock tree. Each facing pair joins its clock ports with met2 lines across the gap between them,
+    # and a trunk from the buffer's side port reaches the middle of each line on met4, so that the four
+    # routes are equal by symmetry.
+    for side in (0, 1):
+        outward = -1 if side == 0 else 1
+        pair = comparators[2 * side:2 * side + 2]
+        for net, port, offset in (("latchp", "clkp", -TRUNK_OFFSET), ("latchn", "clkn", TRUNK_OFFSET)):
+            a, b = pair[0][port], pair[1][port]
+            middle = db.DPoint((a.x + b.x) / 2, a.y)
+            horizontal(top, "met2", a.y, a.x, b.x)
+            trunk_y = a.y + offset
+            low, high = sorted((trunk_y, a.y + (0.1 if offset < 0 else -0.1)))
+            dv.via_stack(top, db.DBox(middle.x - CLOCK / 2, low, middle.x + CLOCK / 2, high), "met2", "met4")
+
+            source = buffer.side(net, right=side == 1)
+            jog_x = source.x + outward * JOG[net]
+            horizontal(top, "met2", source.y, source.x, jog_x, CLOCK)
+            stack(top, db.DPoint(jog_x, source.y), "met2", "met3", CLOCK)
+            vertical(top, "met3", jog_x, source.y, trunk_y, CLOCK)
+            stack(top, db.DPoint(jog_x, trunk_y), "met3", "met4", CLOCK)
+            horizontal(top, "met4", trunk_y, jog_x, middle.x, CLOCK)
 
     # core ports on the bottom edge
     for index, placed in enumerate(comparators):
@@ -147,17 +198,8 @@ def draw(layout):
         pin(top, name, buffer[name], 0.0)
     pin(top, "ib_clock", buffer["ibias"], 0.0)
 
-    # preamp bias: down between comparator 1 and the clock buffer, clear of the buffer
-    bias = amplifier_placed["ibias"]
-    bias_x = buffer.box.left - 1.5
-    bias_track = preamp_y - 1.5 - 1.2 * (len(TRACKS) - 1)
-    stack(top, bias, "met2", "met3")
-    vertical(top, "met3", bias.x, bias.y, bias_track)
-    stack(top, db.DPoint(bias.x, bias_track), "met3", "met4")
-    horizontal(top, "met4", bias_track, bias.x, bias_x)
-    stack(top, db.DPoint(bias_x, bias_track), "met3", "met4")
-    vertical(top, "met3", bias_x, bias_track, 0.0)
-    dv.label(top, "ib_preamp", bias_x, 0.0, "met3")
+    # preamp bias: straight down the centre line, over the clock buffer, which has no met3
+    pin(top, "ib_preamp", amplifier_placed["ibias"], 0.0)
 
     # core ports on the top edge
     for block_name, name in (("ip", "bip"), ("in", "bin"), ("qp", "bqp"), ("qn", "bqn")):
@@ -166,19 +208,60 @@ def draw(layout):
         vertical(top, "met3", point.x, point.y, height)
         dv.label(top, name, point.x, height, "met3")
 
-    # supplies: every block's met1 rails run out to a vdd strap on the left and a vss strap on the right
-    straps = {"vdd": (0.0, STRAP), "vss": (width - STRAP, width)}
-    for net, (left, right) in straps.items():
-        dv.rect(top, "met2", left, 0.0, right, height)
-        dv.label(top, net, (left + right) / 2, height / 2, "met2")
-    for placed in comparators[:1] + [buffer, amplifier_placed]:
+    # supply straps, labelled at mid height
+    straps = {
+        "vss": [(0.0, STRAP), (width - STRAP, width)],
+        "vdd": [(STRAP + STRAP_GAP, inner), (width - inner, width - STRAP - STRAP_GAP)],
+    }
+    for net, columns in straps.items():
+        for left_x, right_x in columns:
+            dv.via_stack(top, db.DBox(left_x, 0.0, right_x, height), *STRAP_LAYERS)
+            dv.label(top, net, (left_x + right_x) / 2, height / 2, STRAP_LAYERS[0])
+
+    # Row rails on met1 from strap to strap of their own net, so that each row is fed at both ends.
+    # The vdd rails end at the inner straps; the vss rails pass under them.
+    rails = []
+    rows = [(comparators[0], "comparators"), (amplifier_placed, "preamp")]
+    for placed, row in rows:
         for net in ("vdd", "vss"):
             y = placed.ports[net][0].y
             # rails lie on the block's bottom (vss) and top (vdd) edges, labelled on their centre line
             half = y - placed.box.bottom if net == "vss" else placed.box.top - y
-            dv.rect(top, "met1", 0.0, y - half, width, y + half)
-            left, right = straps[net]
-            dv.via_stack(top, db.DBox(left + 0.2, y - half + 0.1, right - 0.2, y + half - 0.1), "met1", "met2")
+            start, end = (0.0, width) if net == "vss" else (STRAP + STRAP_GAP, width - STRAP - STRAP_GAP)
+            dv.rect(top, "met1", start, y - half, end, y + half)
+            for left_x, right_x in straps[net]:
+                box = db.DBox(left_x + 0.2, y - half + 0.1, right_x - 0.2, y + half - 0.1)
+                dv.via_stack(top, box, "met1", STRAP_LAYERS[0])
+            rails.append({"row": row, "net": net, "y": y, "width": 2 * half, "left": start, "right": end})
+
+    # the buffer's vss rail lies in the row's; its vdd rail is strapped up to the row's at both ends
+    buffer_vdd = buffer.ports["vdd"][0].y
+    buffer_half = buffer.box.top - buffer_vdd
+    row_vdd = comparators[0].ports["vdd"][0].y
+    row_half = comparators[0].box.top - row_vdd
+    links = []
+    for x in (buffer.box.left + BUFFER_STRAP / 2 + 0.3, buffer.box.right - BUFFER_STRAP / 2 - 0.3):
+        # cuts only above the buffer, clear of its own via arrays on its rail
+        for layer in ("met1", "met2"):
+            dv.rect(top, layer, x - BUFFER_STRAP / 2, buffer_vdd - buffer_half + 0.1, x + BUFFER_STRAP / 2, row_vdd + row_half - 0.1)
+        box = db.DBox(x - BUFFER_STRAP / 2, buffer.box.top + 0.1, x + BUFFER_STRAP / 2, row_vdd + row_half - 0.1)
+        dv.via_stack(top, box, "met1", "met2")
+        links.append({"x": x, "width": BUFFER_STRAP, "bottom": buffer_vdd, "top": row_vdd})
+    rails.append({"row": "clock_buffer", "net": "vdd", "y": buffer_vdd, "width": 2 * buffer_half,
+                  "left": buffer.box.left, "right": buffer.box.right})
+
+    if supply is not None:
+        supply["rails"] = rails
+        supply["straps"] = [{"net": net, "left": l, "right": r, "height": height} for net, columns in straps.items() for l, r in columns]
+        supply["links"] = links
+        placements = [("preamp", amplifier_placed)] + [("comparator", placed) for placed in comparators]
+        placements.append(("clock_buffer", buffer))
+        supply["taps"] = [
+            {"block": block, "index": index, "net": net, "x": (placed.trans * db.DPoint(x, 0)).x, "device": device}
+            for index, (block, placed) in enumerate(placements)
+            for net, x, device in taps[block]
+        ]
+        supply["blocks"] = {"comparator_y": row_y, "buffer_rail": "clock_buffer"}
 
     top_box = db.DBox(0, 0, width, height)
     return top, top_box

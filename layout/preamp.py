@@ -36,22 +36,26 @@ GATES = {
 # shared loads from left to right, with a dummy at each end
 LOADS = ["s0p", "s0n", "s1n", "s1p", "s2p", "s2n", "s3n", "s3p"]
 
-# Sum tracks from the top of the channel down. The left gate of each gain stage drops to its track
-# on met2, so that track must be the lowest one still running where the drop is.
+# Sum tracks from the top of the channel down, each channel's pair between two vss shields. The left
+# gate of each gain stage drops to its track on met2, so that track must be the lowest sum track still
+# running where the drop is, and the shields below it stop short of the drop.
 SUM_TRACKS = ["s0n", "s0p", "s1n", "s1p", "s3n", "s3p", "s2n", "s2p"]
 
 # input tracks from the top down and the block side that feeds each; a lower track reaches further out
 INPUT_TRACKS = [("qp", "right"), ("in", "left"), ("qn", "right"), ("ip", "left")]
 
-RAIL = 1.6
-TRACK = 0.4
-PITCH = 0.8
+RAIL = 2.8
+TRACK = 0.3
+PITCH = 1.0
 WIRE = 0.4
 STRIP = 0.6
 EDGE = 1.6
 STAGE_GAP = 1.5
 SIDE_GAP = 3.0
 STAGE_MARGIN = 2.2
+# a shield ends this far from a met2 drop it would cross, and may run this far past its pairs to a tie
+DROP_CLEARANCE = 0.3
+TIE_REACH = 2.0
 
 
 def vertical(cell, x, y0, y1, width=WIRE, layer="met1"):
@@ -91,6 +95,20 @@ def tie_dummy(cell, device):
     dv.rect(cell, "met1", s.left - 0.5, s.bottom, s.left, d.top)
 
 
+def cut(spans, left, right):
+    """Remove [left, right] from a list of (left, right) spans."""
+    kept = []
+    for low, high in spans:
+        if high <= left or low >= right:
+            kept.append((low, high))
+            continue
+        if low < left:
+            kept.append((low, left))
+        if high > right:
+            kept.append((right, high))
+    return kept
+
+
 def free_x(left, right, blocked, width=WIRE):
     """Return the x in [left, right] for a vertical wire that keeps farthest from the blocked spans."""
     best, best_room = None, -1.0
@@ -104,9 +122,14 @@ def free_x(left, right, blocked, width=WIRE):
     return dv.snap(best)
 
 
-def draw(layout, name="preamp"):
-    """Draw the preamp into layout and return its cell."""
+def draw(layout, name="preamp", taps=None):
+    """Draw the preamp into layout and return its cell; taps, if given, collects (rail, x, device) of every rail connection."""
     cell = layout.create_cell(name)
+
+    def tap(rail, x, device):
+        if taps is not None:
+            taps.append((rail, x, device))
+
     pair, tail, diode = SIZES["pair"], SIZES["tail"], SIZES["diode"]
     degeneration, load = SIZES["degeneration"], SIZES["load"]
     gain, gain_tail, gain_load = SIZES["gain"], SIZES["gain_tail"], SIZES["gain_load"]
@@ -163,8 +186,14 @@ def draw(layout, name="preamp"):
     array_strip = degeneration_y + degeneration_probe.bbox.height() + 0.5
     pair_y = array_strip + STRIP + 0.6
     channel = pair_y + pair_probe.bbox.height() + 1.0
-    sum_y = {net: channel + (len(SUM_TRACKS) - 1 - k) * PITCH for k, net in enumerate(SUM_TRACKS)}
-    input_base = channel + len(SUM_TRACKS) * PITCH
+    pairs = [SUM_TRACKS[k:k + 2] for k in range(0, len(SUM_TRACKS), 2)]
+    levels = ["vss"]
+    for pair_nets in pairs:
+        levels += pair_nets + ["vss"]
+    level_y = [channel + (len(levels) - 1 - k) * PITCH for k in range(len(levels))]
+    sum_y = {net: level_y[levels.index(net)] for net in SUM_TRACKS}
+    shield_y = [y for net, y in zip(levels, level_y) if net == "vss"]
+    input_base = channel + len(levels) * PITCH
     input_y = {net: input_base + (len(INPUT_TRACKS) - 1 - k) * PITCH for k, (net, _) in enumerate(INPUT_TRACKS)}
     jog_high, jog_low = input_base + 3 * PITCH, input_base + PITCH
     load_y = input_base + len(INPUT_TRACKS) * PITCH + 0.4
@@ -269,8 +298,9 @@ def draw(layout, name="preamp"):
 
     # tails and diode: sources to vss, gates to the bias track
     bias_pads = [device["g"] for device in tails] + [xmd["g"]]
-    for device in tails + [xmd]:
+    for position, device in enumerate(tails + [xmd]):
         vertical(cell, device["s"].center().x, RAIL - 0.1, device["s"].top, width=min(2.0, device["s"].width()))
+        tap("vss", device["s"].center().x, "diode" if device is xmd else f"tail {ORDER[position]}")
     dv.rect(cell, "met1", xmd["d"].right - 0.01, xmd["g"].bottom, xmd["g"].left + 0.01, xmd["g"].top)
 
     # shared loads in one row, dummies tied to vdd
@@ -285,6 +315,7 @@ def draw(layout, name="preamp"):
             vertical(cell, top_head.center().x, bottom_head.bottom, top_head.top, width=1.0)
             continue
         net = LOADS[column - 1]
+        tap("vdd", top_head.center().x, f"load {net}")
         x = free_x(bottom_head.left + 0.4, bottom_head.right - 0.4, blocked)
         vertical(cell, x, sum_y[net] - TRACK / 2, bottom_head.top)
         via(cell, x, sum_y[net])
@@ -323,6 +354,7 @@ def draw(layout, name="preamp"):
         tail_device = dv.transistor_row(cell, tail_x, tail_y, gain_tail["w"], gain_tail["l"], gain_tail["nf"])
         vertical(cell, tail_device["d"].center().x, tail_device["d"].bottom, row["s"].top, width=1.0)
         vertical(cell, tail_device["s"].center().x, RAIL - 0.1, tail_device["s"].top, width=2.0)
+        tap("vss", tail_device["s"].center().x, f"gain_tail {stage}")
         bias_pads.append(tail_device["g"])
 
         # loads: dummies tied to vdd, o_p joins the outer wire above the o_n jog
@@ -339,12 +371,16 @@ def draw(layout, name="preamp"):
             dv.rect(cell, "met1", top_head.left, top_head.top - 0.1, top_head.right, vdd_y + 0.1)
             if column in (0, 3):
                 vertical(cell, top_head.center().x, bottom_head.bottom, top_head.top, width=1.0)
+            else:
+                tap("vdd", top_head.center().x, f"gain_load o{stage}{'p' if column == 1 else 'n'}")
         for column, x, jog in ((1, outer, jog_high), (2, inner, jog_low)):
             head = stage_loads[f"a{column}"]
             vertical(cell, head.center().x, jog - WIRE / 2, head.top)
             horizontal(cell, jog, x - WIRE / 2, head.center().x + WIRE / 2, width=WIRE, layer="met1")
 
     # pair drains up to the sum tracks, gain gates to theirs
+    reach = {}
+    drops = []
     for net in SUM_TRACKS:
         y = sum_y[net]
         points = []
@@ -359,8 +395,56 @@ def draw(layout, name="preamp"):
             via(cell, x, y)
         else:
             vertical(cell, x, bottom, y + TRACK / 2, layer="met2")
+            drops.append((x, y))
         points.append(x)
-        horizontal(cell, y, min(points) - TRACK / 2, max(points) + TRACK / 2)
+        reach[net] = (min(points) - TRACK / 2, max(points) + TRACK / 2)
+
+    # Both tracks of a channel run over the same span, so that its p and n nodes see the same
+    # neighbours; a track may never cross a met2 drop to a higher level.
+    spans = []
+    for pair_nets in pairs:
+        span = (min(reach[net][0] for net in pair_nets), max(reach[net][1] for net in pair_nets))
+        spans.append(span)
+        for net in pair_nets:
+            for x, top in drops:
+                if top > sum_y[net] and span[0] - DROP_CLEARANCE < x < span[1] + DROP_CLEARANCE:
+                    raise ValueError(f"{net} crosses the gate drop at {x:.2f}")
+            horizontal(cell, sum_y[net], *span)
+
+    # shield ties: met3 from the shields down to the vss rail in the gaps beside the gain stages
+    columns = [
+        (stage_x[0] + stage_width + stage_x[1]) / 2,
+        (stage_x[1] + stage_width + array_left) / 2,
+        (array_right + stage_x[2]) / 2,
+        (stage_x[2] + stage_width + stage_x[3]) / 2,
+        (stage_x[3] + stage_width + width) / 2,
+    ]
+    columns = [dv.snap(x) for x in columns]
+
+    # shields over the spans of the pairs beside them, cut where a gate drops through
+    pieces = []
+    for index, y in enumerate(shield_y):
+        beside = spans[max(0, index - 1):index + 1]
+        left, right = min(span[0] for span in beside), max(span[1] for span in beside)
+        left = min([left] + [x - 0.3 for x in columns if left - TIE_REACH < x < left])
+        right = max([right] + [x + 0.3 for x in columns if right < x < right + TIE_REACH])
+        parts = [(left, right)]
+        for x, top in drops:
+            if top > y:
+                parts = cut(parts, x - WIRE / 2 - DROP_CLEARANCE, x + WIRE / 2 + DROP_CLEARANCE)
+        for low, high in parts:
+            if not any(low + 0.3 <= x <= high - 0.3 for x in columns):
+                raise ValueError(f"shield piece {low:.2f} to {high:.2f} at {y:.2f} has no tie")
+            horizontal(cell, y, low, high)
+            pieces.append((y, low, high))
+    for x in columns:
+        held = [y for y, low, high in pieces if low + 0.3 <= x <= high - 0.3]
+        if not held:
+            continue
+        for y in held:
+            dv.via_stack(cell, db.DBox(x - 0.2, y - 0.2, x + 0.2, y + 0.2), "met2", "met3")
+        vertical(cell, x, RAIL / 2, max(held) + TRACK / 2, width=TRACK, layer="met3")
+        dv.via_stack(cell, db.DBox(x - 0.3, RAIL / 2 - 0.5, x + 0.3, RAIL / 2 + 0.5), "met1", "met3")
 
     # input tracks, each fed by a met2 port at the top edge
     pad_xs = [pad.center().x for pads in gate_pads.values() for pad in pads]
