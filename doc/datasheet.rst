@@ -416,8 +416,8 @@ Phase accuracy of the 20 mismatch samples at 100 mV, tt, from their trip angles 
 
 .. image:: core_layout.png
 
-The drawn core, 218 x 210 um: the preamplifier's common-centroid array at the top, the four
-comparators below it and the clock buffer at the bottom centre with its H tree.
+The drawn core, 222 x 159 um: the preamplifier's common-centroid array at the top, the four
+comparators below it and the clock buffer in the middle of their row.
 
 Real-number model
 -----------------
@@ -516,7 +516,8 @@ What is not verified
 - Only the core is drawn. The input buffers, bias, converters, delay line and capture flip-flops
   are schematics with estimated wire loads, and the decoder's routed layout is not merged with the
   core. The flow's own LVS is not run, because it fails as installed; the router's checks stand.
-- The extraction holds capacitance only: wire resistance and supply drop are not simulated.
+- The extraction holds capacitance only: wire resistance and supply drop are not simulated. The
+  static drop on the core's rails is a hand estimate from the drawn widths.
 - The mismatch samples in the sign-off run use the core's schematic; on the extracted core they
   were last run on an older circuit (7.3 deg worst, commit afda597).
 - Transistor noise is absent from every transient. The model's noise is an estimate from .noise

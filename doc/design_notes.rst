@@ -184,9 +184,10 @@ Core assembly
 
 Two faults of the first core assembly were found by the core's LVS. The preamplifier bias and the
 inner comparators' bias routes ran over the clock buffer's latch ports, whose via stacks reach
-met3, and shorted them; the comparators were moved out and the preamplifier bias drops in the
-gap beside the buffer. The supply rails ran to their straps without vias, because the via loop
-sat outside the loop over the rails, so each block's loads formed a net of their own.
+met3, and shorted them. The preamplifier bias now runs down the core's centre line over the
+middle of the buffer, which has no met3, clear of the latch ports and their via stacks at its two
+ends. The supply rails ran to their straps without vias, because the via loop sat outside the
+loop over the rails, so each block's loads formed a net of their own.
 
 Capture edge at the slow corner
 -------------------------------

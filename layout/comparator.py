@@ -305,10 +305,12 @@ def draw(layout, name="comparator", taps=None):
     vdd = box(cell, "met1", 0, top - RAIL, width, top)
     dev.label(cell, "vss", vss.center().x, vss.center().y)
     dev.label(cell, "vdd", vdd.center().x, vdd.center().y)
+    # tail sources reach the ring on both sides, which halves their rise along the ring
     for name, tail in tails:
-        box(cell, "met1", ring["left"].left, tail["s"].bottom, tail["s"].right, tail["s"].top)
+        box(cell, "met1", ring["left"].left, tail["s"].bottom, ring["right"].right, tail["s"].top)
     box(cell, "met1", diode["s"].left, diode["s"].bottom, ring["right"].right, diode["s"].top)
-    tap("vss", ring["left"].center().x, "tails")
+    tap("vss", ring["left"].center().x, "tails half")
+    tap("vss", ring["right"].center().x, "tails half")
     tap("vss", ring["right"].center().x, "diode")
 
     # loads to vdd

@@ -59,7 +59,7 @@ def currents():
     second = REFERENCE * b["xm6"][0] / b["xm7"][0]
     return {
         "tail": unit, "diode": REFERENCE, "gain_tail": gain, "load": unit, "gain_load": gain / 2,
-        "tails": master + slave, "master_load": master / 2, "slave_load": slave / 2,
+        "tails": (master + slave) / 2, "master_load": master / 2, "slave_load": slave / 2,
         "stage1_tail": first, "stage2_tail_half": second / 2, "stage1_load": first / 2, "shift": second,
     }
 

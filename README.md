@@ -105,13 +105,17 @@ them extracted. It was not run on commits db6052c or 1475bcf.
 
 ![The drawn core](doc/core_layout.png)
 
-The core is 218 x 210 um. The eight unit pairs form one common-centroid array in the preamplifier
+The core is 222 x 159 um. The eight unit pairs form one common-centroid array in the preamplifier
 (units in the order 0 2 4 6 7 5 3 1, each channel's two units symmetric about the centre, with
-dummies), its shared loads and gain stages alike in rows; four identical comparators (two mirrored)
-sit below it, and the clock buffer at the bottom centre feeds them through an H tree on met3 and
-met4 whose four routes are equal in length, width and load by symmetry. The supply rails of each
-row run to a vdd strap on the left and a vss strap on the right. Wire resistance is not extracted,
-so supply drop along the rails is not simulated.
+dummies), its shared loads and gain stages alike in rows, and each channel's two sum tracks run
+over the same span between two grounded shield tracks. Four identical comparators sit below it,
+with the clock buffer in the middle of their row. Comparators 0 and 2 are mirrored, so that each
+faces its neighbour across a gap where their clock ports are joined, and a met4 trunk from the
+buffer meets each join at its middle: the four clock routes are mirror images, equal in length,
+width and load. Every row's rails are 2.8 um of met1, strapped at both ends to a vss and a vdd
+strap (met2 and met3) at each side of the core. Wire resistance is not extracted, so supply drop is
+not simulated; `python3 layout/rails.py` estimates the static drops from the drawn rails and the
+kit's sheet resistances.
 
 ## Use
 
@@ -181,7 +185,7 @@ min for the rows and 5.9 min for the faults of boophase, and under 1 min for the
 | model/ | the real-number model |
 | tb/ | the decoder's testbenches |
 | flow/ | the decoder's flow script, its configuration and constraints |
-| layout/ | the core script (core.py), the drawing of each block, the shared device helpers, and the script of the layout picture |
+| layout/ | the core script (core.py), the drawing of each block, the shared device helpers, the supply drop estimate (rails.py) and the script of the layout picture |
 | benches/ | the ngspice decks, the command benches, the model's Icarus top level, and the configurations of the checks outside CI |
 | boophase/ | the measures (measures.py, waveforms.py) and the pieces shared by the command benches |
 | signoff/ | the configurations, the locked copy of the specification's limits and the list of open items |
