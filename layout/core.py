@@ -261,7 +261,6 @@ def draw(layout, supply=None):
             for index, (block, placed) in enumerate(placements)
             for net, x, device in taps[block]
         ]
-        supply["blocks"] = {"comparator_y": row_y, "buffer_rail": "clock_buffer"}
 
     top_box = db.DBox(0, 0, width, height)
     return top, top_box

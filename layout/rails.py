@@ -146,7 +146,6 @@ def estimate(feed="foot"):
 
         # the buffer's vdd rail hangs from the row's by two met1 links
         if net == "vdd":
-            row = next(rail for rail in rails if rail["row"] == "comparators")
             for link in supply["links"]:
                 network.resistor(("clock_buffer", link["x"]), ("comparators", link["x"]),
                                  sheets["met1"] * (link["top"] - link["bottom"]) / link["width"])
@@ -157,10 +156,7 @@ def estimate(feed="foot"):
         for rail in rails:
             xs = sorted(points[rail["row"]])
             for left, right in zip(xs, xs[1:]):
-                if right - left > 1e-9:
-                    network.resistor((rail["row"], left), (rail["row"], right), sheets["met1"] * (right - left) / rail["width"])
-                else:
-                    network.resistor((rail["row"], left), (rail["row"], right), 1e-9)
+                network.resistor((rail["row"], left), (rail["row"], right), sheets["met1"] * (right - left) / rail["width"])
 
         for row, tap in placed_taps:
             kind = tap["device"].split()[0]
