@@ -26,8 +26,8 @@ not built yet, and the item stands in signoff/pending.
      - Everything ahead of the sum is linear to 600 mV: the input buffer has a gain of 0.78, and
        each unit pair has 500 ohm from each source to a shared tail (unit gain 0.72; both from dc
        block runs at tt). The gain (about 3.2) comes from one stage per channel after the sum.
-     - slope bench (row slope_600mv, stretch, every corner) and pa_600mv. The mismatch run at
-       600 mV over the 20 seeds is not built yet.
+     - slope bench (row slope_600mv, stretch, every corner) and pa_600mv; the mismatch samples
+       at 600 mV by ``make mismatch-range``
    * - R2
      - A fixed source EMF does not give the specified pin amplitude, because the 50 ohm poly
        termination moves by about 10 % over the resistor corners and temperature.
@@ -43,8 +43,8 @@ not built yet, and the item stands in signoff/pending.
      - serious
      - The clock high level is vdd - 0.3 V at tt (a 214 ohm shared level-shift resistor at
        1.4 mA), and the clock pairs may switch in triode.
-     - skew and decision_1mv at ss_hot and ss_cold (decision bench). The headroom run of each
-       block at the crossings of the ranges is not built yet.
+     - skew and decision_1mv at ss_hot and ss_cold (decision bench); the headroom bench at the
+       locked corners and the crossings of the ranges (``make crossings``)
    * - R4
      - Partial results can pass a row, for example a skew taken over six crossings or a search
        that never changed sign.
