@@ -282,3 +282,123 @@ string variable wrongly in a case statement, so every parameter of the file went
 the file is now a plain table of numbers read with $fscanf. The noise estimate took the square
 root of ngspice's onoise_total, which is already an rms voltage (a 1 kohm and 1 pF test gives
 64 uV, the kT/C value), so the first noise figure was 16 times too large.
+
+Supply rails of the core
+------------------------
+
+The first drawn core strapped vdd only at its left edge and vss only at its right, on 1.6 um met1
+rails that carry the preamplifier's 4.2 mA, about 35 mV from end to end by hand estimate. The two
+units of a combined channel carry different inputs (I and Q), so a linear gradient along the
+unit-pair array changes their weights, which common-centroid placement cannot cancel, and rotates
+the I+Q and Q-I crossings on every die (estimated at 1.5 deg at 100 mV and 5 deg at 30 mV). The
+extraction holds capacitance only, so no row saw it.
+
+Every row's rails are now 2.8 um of met1 (3 um rails break the kit's wide-metal spacing rule),
+and each runs at both sides of the core to a 4 um vss strap and a 4 um vdd strap of met2 and met3.
+The clock buffer's vdd rail hangs from the comparator row's by a 2.8 um strap at each end, and the
+comparator's tail rows reach vss on both sides of its tap ring (they did on one side only, about
+2.6 mV of rise at the top rows).
+
+The static drop is a hand estimate, made by nodal analysis of the drawn rails, straps, links and
+via arrays in layout/rails.py (``python3 layout/rails.py``), with each tail and load as a point
+tap where it meets its rail. Sheet and cut resistances are the largest of Magic's technology file
+for sky130A: 145 mohm/sq for met1 and met2, 56 mohm/sq for met3, and 15 ohm a via cut (8 ohm for
+via2). The currents are the static ones at balance from the drawn mirror ratios with 50 uA into
+each block's diode: unit tails 0.3 mA, shared loads 0.3 mA a side, gain-stage tails 0.45 mA,
+comparator tails 1.0 mA, clock stages 0.6 and 1.4 mA. With the straps held at the supply:
+
+.. list-table::
+   :header-rows: 1
+
+   * - quantity
+     - worst
+     - where
+   * - difference between the two tails of one channel
+     - 19 uV
+     - channel 0
+   * - difference between the two loads of one pair
+     - 0.39 mV
+     - master loads of comparators 0 and 3
+   * - the same for the shared loads and the gain-stage loads
+     - 0.29 mV and 0.32 mV
+     - channels 0 and 3
+   * - largest drop from the straps to the middle of a row
+     - 9.7 mV
+     - clock buffer vdd rail (preamplifier 7.2 mV vdd, 7.1 mV vss)
+
+Each channel's two units sit symmetrically about the array's centre and the rails are fed from
+both ends, so the tails of one channel see almost the same rise; the residue comes from the gain
+stages, which are repeated rather than mirrored. Straps fed only at their foot add up to 5.6 mV
+common to a row and leave the differences unchanged. The shared loads' 0.29 mV on channels 0 and
+3 is a systematic offset of about 0.3 mV at the pins (the gain from the pins to the sum node
+is 1.08 for channel 0 and 0.82 for channel 3, from the model bench's weights), under the plan's 1 mV.
+
+Decision bench past its time-out
+--------------------------------
+
+``bash .ci/run`` in a fresh clone of commit 387889d ended SIGNOFF FAIL: the decision bench had not
+finished within its 20 minute time-out at tt, ss_cold and ff_cold, and run beside seven other
+single-thread runs it took 17.4 minutes at tt. Its transient ran 231 clocks at 10 ps steps (the
+command benches gave ngspice no maximum step, so it capped the step at the print step), and the
+extracted core holds 1,167 transistors, because every finger of a drawn device is extracted as a
+device of its own, against about a hundred multi-finger devices in the schematic core. A step of
+the whole circuit cost about 40 ms with ngspice's default solver.
+
+The bench now takes 128 clocks. The trip searches run as two pairs of channels, 0 with 2 (which
+see only I and only Q) and 1 with 3 (which lie at right angles), and the pairs take alternate
+one-clock steps, so each search still reads its decision at the capture flip-flops two clocks
+after setting its input (22 clocks against 88). The 10 mV steps are taken a pair at a time (6
+against 12). In the sequences channels 0 and 2 alternate, each deciding at 1 mV while the other
+takes its full-scale step on its own buffer (33 clocks against 64). Channels 1 and 3 keep their
+sequences one after the other, because a full-scale step along one puts the other at its 600 mV
+crossing, where compression ahead of the sum lowers its slope and its trip point moves. The
+transient uses the KLU solver and steps of up to 40 ps.
+
+Each change was checked against the one before at tt with ``signoff sim signoff/boophase.toml
+decision``, in scratch copies that differed only in the named setting:
+
+.. list-table::
+   :header-rows: 1
+
+   * - change
+     - figures
+     - CPU minutes at tt
+   * - pairs searched together in two-clock steps, 10 ps against 20 ps steps
+     - same trip points, delays within 1 ps, skew 9.9 ps in both
+     - 18.2 and 11.6
+   * - alternate one-clock searches, KLU against the default solver (commit 498d9f3)
+     - identical output
+     - 7.6 and 10.0
+   * - 40 ps against 20 ps steps (tt and ss_hot)
+     - trip points within one search step (0.05 mV), delays within 2 ps, skew 0.3 ps lower,
+       capture windows within 7 ps, the same 64 decisions
+     - 5.3 and 8.3
+
+Steps of 50 and 100 ps took 8.7 and 8.6 minutes in the two-clock version, so the step size is no
+longer the cost past 40 ps. The alternate searches moved the trip points at tt by up to 0.15 mV
+from the two-clock searches (-0.075, -0.075, +0.025 and -0.125 mV against +0.025, -0.225, +0.025
+and -0.275 mV), because each decision now follows one taken on the other pair's input; the
+comparator remembers its last decision at about the 0.1 mV level. The plan's 4 CPU minutes a
+corner is not reached: 128 clocks of the whole circuit with the extracted core cost about 2.5 s
+a clock, and the sequences that the specification's 1 mV row asks for are 97 of them.
+
+Capture windows set by channels at their trip point
+---------------------------------------------------
+
+The first run of the shortened bench gave a capture setup window of 0.302 ns at ss_hot. The
+latest data edge was channel 3's, 1.5 ns after its sampling edge, while channel 1 took its
+-600 mV steps, which leave channel 3 at its trip point. The windows counted every data edge
+after the searches, and a channel that close to its trip point regenerates for as long as it
+likes, so no window can hold for it and the figure depended on where the other channels' steps
+happened to leave it. The decisions that the bench drives, 1 mV or more from the trip point, reach
+the flip-flops 0.47 to 0.51 ns after their sampling edge in these runs. The slower edges behind
+the windows near 0.6 ns of earlier sign-off runs were most likely of channels near their trip
+point, but the waveforms of those runs were not kept, so this was not checked.
+
+The windows now count only the data edges of decisions taken with the channel 1 mV or more from
+its trip point at the pins (the 64 judged decisions, the 10 mV steps, the full-scale steps and
+the other channels' decisions that those steps drive). The bench prints how many edges it leaves
+out and exits non-zero if fewer edges count than it judged decisions. The rows capture_setup and
+capture_hold keep their 0.5 ns. With the fast 1 mV decisions of the present circuit, clk_out now
+sits about 0.3 ns after the middle of the data window, where the delay line, sized for 1 mV
+decisions that took up to 1.41 ns, placed it.
