@@ -11,7 +11,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from boophase import bench
 from boophase.measures import IncompleteResult, check_bracket, code_density, phase_accuracy
-from boophase.waveforms import decision_delay, read_wrdata, rising_edges
+from boophase.parameters import NAMES, check_parameters, write_parameters
+from boophase.waveforms import decision_delay, read_wrdata, rising_edges, sampling_delay
 
 AMPLITUDE = 0.1
 RECORD = 4096
@@ -19,15 +20,26 @@ CYCLES = 491
 FREQUENCY = CYCLES / RECORD / bench.PERIOD
 WARM_UP = 16
 SEED = 1
-HALF_BRACKET = 12.8e-3
-HALVINGS = 9
+# trip searches to 0.05 mV at the pins, where the trip points of the nominal circuit lie within 0.2 mV of zero
+RESOLUTION = 0.05e-3
+HALF_BRACKET = 1.6e-3
 OVERDRIVE = 10e-3
-# steps start on rising clock edges and last two clocks, so the decision read at the end of a step
-# was taken 1 ns earlier, and a new input is first sampled 1 ns after the step begins
+# Steps start on rising clock edges. Search steps last two clocks, so the decision read at the end of a
+# step was taken 1 ns earlier on an input held for 3 ns. Delay steps last one clock, and only the first
+# decision of a step is timed, 1 ns after the new input starts.
 START = 4.54e-9
 STEP = 4e-9
+DELAY_STEP = 2e-9
+# Steps of up to 20 ps take two thirds of the time of ngspice's default 10 ps. At tt they gave the same
+# trip points and PA, and delays 0.2 to 0.4 ps (clk_out 2.6 ps) longer.
+TMAX = "20p"
+# channels searched and timed together, each pair at right angles
+PAIRS = [(0, 2), (1, 3)]
+MAX_DIRECTION_DEG = 10
+# The H tree is extracted without resistance, so the four comparators share one latch clock net
+# in the extracted core as in the schematic.
+LATCH_CLOCK = {channel: ("v(xdut.xcore.latchp)", "v(xdut.xcore.latchn)") for channel in range(4)}
 TOP = bench.ROOT / "benches" / "model_top.sv"
-NAMES = ["weight_i", "weight_q", "offset", "noise", "delay", "pole"]
 SOURCES = [bench.ROOT / "model" / "boophase_model.sv", bench.ROOT / "rtl" / "decoder.sv"]
 
 CIRCUIT = """{core}
@@ -109,9 +121,22 @@ def weights_text():
         for channel in range(4):
             lines += [f"let out = {channel_output(channel)}",
                       "let gain = (out[last] - out[0]) / (pin[last] - pin[0])",
-                      f'echo "{name} {channel} $&gain"']
+                      f'echo "{name} {channel} $&gain"', f'set {name}{channel} = "$&gain"']
         lines += [f"alter {source} dc = 0"]
     lines += ["alter vi_from dc = 0.1", "alter vi_to dc = 0.1"]
+    return "\n".join(lines)
+
+
+def directions_text():
+    """Search directions at the pins, each at right angles to the weights of the other channel of its
+    pair, so that the steps of one channel leave the comparator input of the other where it was."""
+    lines = []
+    for first, second in PAIRS:
+        for channel, other, sign_i, sign_q in ((first, second, "", "-"), (second, first, "-", "")):
+            lines += [f"let norm = sqrt(($weight_i{other}) * ($weight_i{other}) + ($weight_q{other}) * ($weight_q{other}))",
+                      f"let along = {sign_i}($weight_q{other}) / norm", f'set direction_i{channel} = "$&along"',
+                      f"let along = {sign_q}($weight_i{other}) / norm", f'set direction_q{channel} = "$&along"',
+                      f'echo "direction {channel} $direction_i{channel} $direction_q{channel}"']
     return "\n".join(lines)
 
 
@@ -120,32 +145,65 @@ def direction(channel):
     return math.cos(angle), math.sin(angle)
 
 
-def overdrive_step(channel, overdrive):
+def check_direction(channel, along_i, along_q):
+    """Raise IncompleteResult unless a search direction is a unit vector near the channel's own angle."""
     cosine, sine = direction(channel)
-    text = bench.step(f"({overdrive}) * {cosine:.12f}", f"({overdrive}) * {sine:.12f}", STEP)
-    return text + f"let decision = v(xdut.c{channel}p)[last] gt v(xdut.c{channel}n)[last]\n"
+    if not math.isclose(math.hypot(along_i, along_q), 1.0, rel_tol=1e-4):
+        raise IncompleteResult(f"search direction of channel {channel} ({along_i}, {along_q}) is not a unit vector")
+    if along_i * cosine + along_q * sine < math.cos(math.radians(MAX_DIRECTION_DEG)):
+        angle = math.degrees(math.atan2(along_q, along_i))
+        raise IncompleteResult(f"search direction of channel {channel} lies at {angle:.1f} deg, more than "
+                               f"{MAX_DIRECTION_DEG} deg from its own {45 * channel} deg")
 
 
-def search_text(channel):
-    """Trip point of one channel along its own direction at the pins, by successive approximation."""
-    lines = [f"* trip point of channel {channel}", f"let low = {-HALF_BRACKET}", f"let high = {HALF_BRACKET}",
-             overdrive_step(channel, "low"), "let decision_low = decision",
-             overdrive_step(channel, "high"), "let decision_high = decision",
-             f'echo "point_bracket {channel} $&decision_low $&decision_high"']
-    for _ in range(HALVINGS):
-        lines += ["let middle = (low + high) / 2", overdrive_step(channel, "middle"),
-                  "if decision eq decision_low\n  let low = middle\nelse\n  let high = middle\nend"]
-    lines += [f"let trip{channel} = (low + high) / 2", f'echo "trip_point {channel} $&trip{channel}"']
+def pair_step(pair, overdrives, length=STEP):
+    """One step with each channel of the pair at its overdrive (a control expression) along its search direction."""
+    i = " + ".join(f"({overdrive}) * ($direction_i{channel})" for channel, overdrive in zip(pair, overdrives))
+    q = " + ".join(f"({overdrive}) * ($direction_q{channel})" for channel, overdrive in zip(pair, overdrives))
+    text = bench.step(i, q, length)
+    return text + "".join(f"let decision{channel} = v(xdut.c{channel}p)[last] gt v(xdut.c{channel}n)[last]\n"
+                          for channel in pair)
+
+
+def halvings(half_bracket):
+    return math.ceil(math.log2(2 * half_bracket / RESOLUTION) - 1e-9)
+
+
+def search_text(pair, half_bracket):
+    """Trip points of both channels of a pair along their search directions, by successive approximation."""
+    lines = [f"* trip points of channels {pair[0]} and {pair[1]}"]
+    lines += [f"let low{channel} = {-half_bracket}\nlet high{channel} = {half_bracket}" for channel in pair]
+    for end in ("low", "high"):
+        lines.append(pair_step(pair, [f"{end}{channel}" for channel in pair]))
+        lines += [f"let decision_{end}{channel} = decision{channel}" for channel in pair]
+    lines += [f'echo "point_bracket {channel} $&decision_low{channel} $&decision_high{channel}"' for channel in pair]
+    for _ in range(halvings(half_bracket)):
+        lines += [f"let middle{channel} = (low{channel} + high{channel}) / 2" for channel in pair]
+        lines.append(pair_step(pair, [f"middle{channel}" for channel in pair]))
+        lines += [f"if decision{channel} eq decision_low{channel}\n  let low{channel} = middle{channel}\n"
+                  f"else\n  let high{channel} = middle{channel}\nend" for channel in pair]
+    for channel in pair:
+        lines += [f"let trip{channel} = (low{channel} + high{channel}) / 2",
+                  f'echo "trip_point {channel} $&trip{channel}"']
     return "\n".join(lines)
 
 
-def delay_text(channel):
-    """Settle below the trip point, then step 10 mV above and below it, one decision each."""
-    return "\n".join(overdrive_step(channel, f"trip{channel} {sign} {OVERDRIVE}") for sign in ("-", "+", "-"))
+def delay_text(pair):
+    """Settle below the trip points, then step 10 mV above and below them, one decision each."""
+    return "\n".join(pair_step(pair, [f"trip{channel} {sign} {OVERDRIVE}" for channel in pair], DELAY_STEP)
+                     for sign in ("-", "+", "-"))
 
 
-def transient_end():
-    return START + 4 * (HALVINGS + 2 + 3) * STEP
+def search_length(half_bracket):
+    return (halvings(half_bracket) + 2) * STEP
+
+
+def pair_length(half_bracket):
+    return search_length(half_bracket) + 3 * DELAY_STEP
+
+
+def transient_end(half_bracket):
+    return START + len(PAIRS) * pair_length(half_bracket)
 
 
 def noise_text(schematic_core):
@@ -182,15 +240,16 @@ def deck_circuit(schematic_core):
     return CIRCUIT.format(core=core, root=bench.ROOT, code_loads=bench.CODE_LOADS)
 
 
-def extract(folder, schematic_core, extra_body="", extra_stop=0.0):
+def extract(folder, schematic_core, extra_body="", extra_stop=0.0, half_bracket=HALF_BRACKET):
     """Run the parameter benches; return the model parameters and the transient bench's output."""
     header, netlist = bench.header()
     circuit = deck_circuit(schematic_core)
     saved = ["v(clk_p)", "v(clk_n)", "v(clk_out)"]
     saved += [f"v(xdut.c{channel}{side})" for channel in range(4) for side in "pn"]
-    stop = transient_end() + extra_stop
-    body = [bench.start(START, f"{stop + STEP:.4g}")]
-    body += [search_text(channel) + "\n" + delay_text(channel) for channel in range(4)]
+    saved += sorted({node for nodes in LATCH_CLOCK.values() for node in nodes})
+    stop = transient_end(half_bracket) + extra_stop
+    body = [directions_text(), bench.start(START, f"{stop + STEP:.4g}", TMAX)]
+    body += [search_text(pair, half_bracket) + "\n" + delay_text(pair) for pair in PAIRS]
     body.append(extra_body)
     deck = DECK.format(header=header, netlist=netlist, circuit=circuit, stimulus=bench.STIMULUS,
                        ratio=bench.RATIO, weights=weights_text(), saved=" ".join(saved), body="\n".join(body))
@@ -200,6 +259,7 @@ def extract(folder, schematic_core, extra_body="", extra_stop=0.0):
 
     weight_i = parse(output, "weight_i", 4)
     weight_q = parse(output, "weight_q", 4)
+    directions = parse(output, "direction", 4)
     brackets = parse(output, "point_bracket", 4)
     trips = parse(output, "trip_point", 4)
     lag_i = parse(noise, "lag_i", 4)
@@ -208,6 +268,7 @@ def extract(folder, schematic_core, extra_body="", extra_stop=0.0):
     master_noise = parse(noise, "master_noise", 4)
     for channel in range(4):
         check_bracket(*brackets[channel])
+        check_direction(channel, *directions[channel])
 
     data = read_wrdata(folder / "timing.dat", saved)
     time = data["time"]
@@ -223,35 +284,39 @@ def extract(folder, schematic_core, extra_body="", extra_stop=0.0):
     parameters = {"clock_out_delay": {0: clock_out_delay}}
     for name in NAMES:
         parameters[name] = {}
-    search_steps = HALVINGS + 2
-    for channel in range(4):
-        cosine, sine = direction(channel)
-        w_i, w_q = weight_i[channel][0], weight_q[channel][0]
-        parameters["weight_i"][channel] = w_i
-        parameters["weight_q"][channel] = w_q
-        # the decision flips where the weighted pins reach the trip point along the channel's direction
-        parameters["offset"][channel] = -(w_i * cosine + w_q * sine) * trips[channel][0]
-        parameters["noise"][channel] = master_noise[channel][0] / latch_gain[channel][0]
-        lag = lag_i[channel][0] if abs(w_i) >= abs(w_q) else lag_q[channel][0]
-        parameters["pole"][channel] = math.tan(max(lag, 0.0)) / omega
+    for index, pair in enumerate(PAIRS):
+        delays_begin = START + index * pair_length(half_bracket) + search_length(half_bracket)
+        for channel in pair:
+            w_i, w_q = weight_i[channel][0], weight_q[channel][0]
+            along_i, along_q = directions[channel]
+            parameters["weight_i"][channel] = w_i
+            parameters["weight_q"][channel] = w_q
+            # the decision flips where the weighted pins reach the trip point along the search direction
+            parameters["offset"][channel] = -(w_i * along_i + w_q * along_q) * trips[channel][0]
+            parameters["noise"][channel] = master_noise[channel][0] / latch_gain[channel][0]
+            lag = lag_i[channel][0] if abs(w_i) >= abs(w_q) else lag_q[channel][0]
+            parameters["pole"][channel] = math.tan(max(lag, 0.0)) / omega
 
-        delays = []
-        for index, kind in ((1, "rise"), (2, "fall")):
-            begin = START + (channel * (search_steps + 3) + search_steps + index) * STEP
-            sample = clock_falls[clock_falls > begin][0]
-            delay = decision_delay(time, data[f"v(xdut.c{channel}p)"], data[f"v(xdut.c{channel}n)"],
-                                   kind == "rise", sample, bench.PERIOD)
-            if delay is None:
-                raise IncompleteResult(f"channel {channel} did not {kind} after its 10 mV step")
-            delays.append(delay)
-        parameters["delay"][channel] = sum(delays) / len(delays)
+            samplings, decisions = [], []
+            for position, kind in ((1, "rise"), (2, "fall")):
+                begin = delays_begin + position * DELAY_STEP
+                latch_positive, latch_negative = LATCH_CLOCK[channel]
+                sampling = sampling_delay(time, clock, data[latch_positive], data[latch_negative], begin,
+                                          bench.PERIOD / 2)
+                if sampling is None:
+                    raise IncompleteResult(f"the latch clock of channel {channel} did not fall in its 10 mV {kind} "
+                                           f"step from {1e9 * begin:.2f} ns")
+                edge = clock_falls[clock_falls > begin][0]
+                decision = decision_delay(time, data[f"v(xdut.c{channel}p)"], data[f"v(xdut.c{channel}n)"],
+                                          kind == "rise", edge, bench.PERIOD)
+                if decision is None:
+                    raise IncompleteResult(f"channel {channel} did not {kind} after its 10 mV step")
+                samplings.append(sampling)
+                decisions.append(decision)
+            parameters["sampling_delay"][channel] = sum(samplings) / len(samplings)
+            parameters["decision_delay"][channel] = sum(decisions) / len(decisions)
+    check_parameters(parameters)
     return parameters, output
-
-
-def write_parameters(path, parameters):
-    lines = [f"{parameters['clock_out_delay'][0]:.9g}"]
-    lines += [" ".join(f"{parameters[name][channel]:.9g}" for name in NAMES) for channel in range(4)]
-    path.write_text("\n".join(lines) + "\n")
 
 
 def run_model(folder, parameters, amplitude, frequency, start_deg, clocks, name="model"):
@@ -295,18 +360,19 @@ def density_pa(words):
 
 
 def print_parameters(parameters):
-    print("channel  weight_i  weight_q  offset (mV)  noise (uV rms)  delay (ps)  pole (ps)")
+    print("channel  weight_i  weight_q  offset (mV)  noise (uV rms)  sampling (ps)  decision (ps)  pole (ps)")
     for channel in range(4):
         print(f"{channel:7d} {parameters['weight_i'][channel]:9.3f} {parameters['weight_q'][channel]:9.3f} "
               f"{1e3 * parameters['offset'][channel]:12.3f} {1e6 * parameters['noise'][channel]:15.1f} "
-              f"{1e12 * parameters['delay'][channel]:11.1f} {1e12 * parameters['pole'][channel]:10.1f}")
+              f"{1e12 * parameters['sampling_delay'][channel]:14.1f} "
+              f"{1e12 * parameters['decision_delay'][channel]:14.1f} {1e12 * parameters['pole'][channel]:10.1f}")
     print(f"clk_out rises {1e12 * parameters['clock_out_delay'][0]:.0f} ps after clk_p")
 
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
-        parameters, _ = extract(folder, schematic_core=True)
+        parameters, _ = extract(folder, schematic_core=False)
         words = run_model(folder, parameters, AMPLITUDE, FREQUENCY, first_sample_phase(FREQUENCY, 0.9), RECORD)
         pa, widths = density_pa(words)
     except (RuntimeError, ValueError, IncompleteResult, FileNotFoundError) as error:

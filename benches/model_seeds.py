@@ -13,6 +13,8 @@ from boophase.measures import IncompleteResult, phase_accuracy, sector_widths
 # one slow turn, 0.1 deg a clock, to match the trip searches' resolution
 CLOCKS = 3600
 FREQUENCY = 1 / (CLOCKS * bench.PERIOD)
+# a mismatch sample's trip points lie up to several mV from zero at the pins
+HALF_BRACKET = 12.8e-3
 
 
 def main():
@@ -21,7 +23,8 @@ def main():
                 for index, (channel, angle) in enumerate(mismatch.CROSSINGS)]
     try:
         parameters, output = model.extract(folder, schematic_core=True, extra_body="\n".join(searches),
-                                           extra_stop=len(mismatch.CROSSINGS) * (mismatch.HALVINGS + 2) * mismatch.STEP)
+                                           extra_stop=len(mismatch.CROSSINGS) * (mismatch.HALVINGS + 2) * mismatch.STEP,
+                                           half_bracket=HALF_BRACKET)
         trips, trip_widths = mismatch.trip_results(output)
         words = model.run_model(folder, parameters, model.AMPLITUDE, FREQUENCY,
                                 model.first_sample_phase(FREQUENCY, 0.05), CLOCKS)

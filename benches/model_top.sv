@@ -42,6 +42,19 @@ module model_top #(
         rst_n = 1'b1;
     end
 
+    // A capture takes the decision of the fall before its rising clock edge, so every decision must
+    // land within the clock ahead of its clk_out edge, which the model's delays are checked against.
+    initial begin
+        #1;
+        for (int channel = 0; channel < 4; channel++)
+            if (model.decision_delay[channel] >= 1.0e-9 + model.clock_out_delay
+                    || model.decision_delay[channel] <= model.clock_out_delay - 1.0e-9) begin
+                $display("model_top: the decision of channel %0d, %g s after the fall, misses its clk_out edge %g s after it",
+                         channel, model.decision_delay[channel], 1.0e-9 + model.clock_out_delay);
+                $fatal(1);
+            end
+    end
+
     always @(negedge clk)
         falls <= falls + 1;
 

@@ -84,9 +84,11 @@ def step(i, q, length):
     return STEP.format(i=i, q=q, length=length)
 
 
-def start(first_end, stop_time):
-    """Control text that opens the transient and pauses it at first_end."""
-    return f"stop when time > {first_end}\ntran 10p {stop_time}\nlet stepend = {first_end}\n"
+def start(first_end, stop_time, tmax=None):
+    """Control text that opens the transient and pauses it at first_end. Without tmax, ngspice caps
+    every time step at the 10 ps print step."""
+    limit = f" 0 {tmax}" if tmax else ""
+    return f"stop when time > {first_end}\ntran 10p {stop_time}{limit}\nlet stepend = {first_end}\n"
 
 
 def header():

@@ -105,6 +105,18 @@ def decision_delay(time, positive, negative, rising, sample, window):
     return later[0] - sample if len(later) else None
 
 
+def sampling_delay(time, clock, latch_positive, latch_negative, begin, window):
+    """Time from the clock's first falling zero crossing after begin to the first falling crossing of
+    latch_positive - latch_negative within the window after it; None when either crossing is missing."""
+    time, clock = _trace(time, clock)
+    falls = rising_edges(time, -clock, 0.0)
+    falls = falls[falls > begin]
+    if not len(falls):
+        return None
+    latch = _trace(time, latch_positive)[1] - _trace(time, latch_negative)[1]
+    return decision_delay(time, latch, np.zeros_like(latch), False, falls[0], window)
+
+
 def sample_words(time, clock, codes, vdd, delay):
     """Four-bit words taken at each rising clock edge plus the delay.
 

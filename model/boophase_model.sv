@@ -17,13 +17,14 @@ module boophase_model #(
 
     localparam real PI = 3.14159265358979;
 
-    // per channel: weights of I and Q at the comparator input, offset (V), noise (V rms),
-    // sampling delay after the falling clock edge (s) and input pole (s)
+    // per channel: weights of I and Q at the comparator input, offset (V), noise (V rms), delays
+    // after the falling clock edge (s) of the latch clock's fall and of the decision, input pole (s)
     real weight_i[4];
     real weight_q[4];
     real offset[4];
     real noise[4];
-    real delay[4];
+    real sampling_delay[4];
+    real decision_delay[4];
     real pole[4];
     real clock_out_delay;
     integer seed0, seed1, seed2, seed3;
@@ -41,7 +42,8 @@ module boophase_model #(
             weight_q[channel] = $sin(channel * PI / 4);
             offset[channel] = 0.0;
             noise[channel] = 0.0;
-            delay[channel] = 300e-12;
+            sampling_delay[channel] = 0.0;
+            decision_delay[channel] = 300e-12;
             pole[channel] = 0.0;
         end
         clock_out_delay = 900e-12;
@@ -50,7 +52,7 @@ module boophase_model #(
         seed2 = SEED * 4 + 2;
         seed3 = SEED * 4 + 3;
 
-        // one line of clk_out delay, then per channel: weights, offset, noise, delay, pole
+        // one line of clk_out delay, then per channel: weights, offset, noise, delays, pole
         if (PARAMETERS != "") begin
             file = $fopen(PARAMETERS, "r");
             if (file == 0) begin
@@ -59,14 +61,22 @@ module boophase_model #(
             end
             count = $fscanf(file, "%g\n", clock_out_delay);
             for (channel = 0; channel < 4; channel++)
-                count += $fscanf(file, "%g %g %g %g %g %g\n", weight_i[channel], weight_q[channel],
-                                 offset[channel], noise[channel], delay[channel], pole[channel]);
-            if (count != 25) begin
-                $display("model: %s holds %0d of 25 parameters", PARAMETERS, count);
+                count += $fscanf(file, "%g %g %g %g %g %g %g\n", weight_i[channel], weight_q[channel],
+                                 offset[channel], noise[channel], sampling_delay[channel],
+                                 decision_delay[channel], pole[channel]);
+            if (count != 29) begin
+                $display("model: %s holds %0d of 29 parameters", PARAMETERS, count);
                 $fatal(1);
             end
             $fclose(file);
         end
+
+        for (channel = 0; channel < 4; channel++)
+            if (sampling_delay[channel] < 0.0 || decision_delay[channel] <= sampling_delay[channel]) begin
+                $display("model: channel %0d samples %g s and decides %g s after the clock edge", channel,
+                         sampling_delay[channel], decision_delay[channel]);
+                $fatal(1);
+            end
     end
 
     // channel input at time t (s): the tone through the channel's pole, weighted and offset
@@ -93,13 +103,14 @@ module boophase_model #(
         endcase
     endfunction
 
-    // comparators: each samples at its own delay after the falling edge and holds until the next
+    // comparators: each samples when its latch clock falls, and its decision appears later and
+    // holds until the next
     always @(negedge clk) begin
         for (int channel = 0; channel < 4; channel++) begin
             real sampled;
-            sampled = channel_input(channel, $realtime * 1.0e-12 + delay[channel])
+            sampled = channel_input(channel, $realtime * 1.0e-12 + sampling_delay[channel])
                       + noise[channel] * gaussian(channel);
-            decision[channel] <= #(delay[channel] * 1.0e12) (sampled > 0.0);
+            decision[channel] <= #(decision_delay[channel] * 1.0e12) (sampled > 0.0);
         end
     end
 
