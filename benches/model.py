@@ -35,7 +35,8 @@ DELAY_STEP = 2e-9
 TMAX = "20p"
 # channels searched and timed together, each pair at right angles
 PAIRS = [(0, 2), (1, 3)]
-MAX_DIRECTION_DEG = 10
+# a search direction further than this from the channel's own weights leaves its comparator input too little
+MAX_SEARCH_ANGLE_DEG = 45
 # The H tree is extracted without resistance, so the four comparators share one latch clock net
 # in the extracted core as in the schematic.
 LATCH_CLOCK = {channel: ("v(xdut.xcore.latchp)", "v(xdut.xcore.latchn)") for channel in range(4)}
@@ -140,20 +141,16 @@ def directions_text():
     return "\n".join(lines)
 
 
-def direction(channel):
-    angle = math.radians(45 * channel)
-    return math.cos(angle), math.sin(angle)
-
-
-def check_direction(channel, along_i, along_q):
-    """Raise IncompleteResult unless a search direction is a unit vector near the channel's own angle."""
-    cosine, sine = direction(channel)
+def check_direction(channel, along_i, along_q, weight_i, weight_q):
+    """Raise IncompleteResult unless a search direction is a unit vector near the channel's own weights."""
     if not math.isclose(math.hypot(along_i, along_q), 1.0, rel_tol=1e-4):
         raise IncompleteResult(f"search direction of channel {channel} ({along_i}, {along_q}) is not a unit vector")
-    if along_i * cosine + along_q * sine < math.cos(math.radians(MAX_DIRECTION_DEG)):
-        angle = math.degrees(math.atan2(along_q, along_i))
-        raise IncompleteResult(f"search direction of channel {channel} lies at {angle:.1f} deg, more than "
-                               f"{MAX_DIRECTION_DEG} deg from its own {45 * channel} deg")
+    along = math.degrees(math.atan2(along_q, along_i))
+    weights = math.degrees(math.atan2(weight_q, weight_i))
+    apart = abs((along - weights + 180) % 360 - 180)
+    if apart > MAX_SEARCH_ANGLE_DEG:
+        raise IncompleteResult(f"search direction of channel {channel} lies at {along:.1f} deg, {apart:.1f} deg "
+                               f"from its weights, more than {MAX_SEARCH_ANGLE_DEG} deg")
 
 
 def pair_step(pair, overdrives, length=STEP):
@@ -268,7 +265,7 @@ def extract(folder, schematic_core, extra_body="", extra_stop=0.0, half_bracket=
     master_noise = parse(noise, "master_noise", 4)
     for channel in range(4):
         check_bracket(*brackets[channel])
-        check_direction(channel, *directions[channel])
+        check_direction(channel, *directions[channel], weight_i[channel][0], weight_q[channel][0])
 
     data = read_wrdata(folder / "timing.dat", saved)
     time = data["time"]

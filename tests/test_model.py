@@ -147,12 +147,15 @@ def test_model_refuses_late_decision(tmp_path):
 
 # search directions
 
-def test_search_direction_near_its_own():
-    model.check_direction(1, math.cos(math.radians(46)), math.sin(math.radians(46)))
-    with pytest.raises(IncompleteResult, match="lies at"):
-        model.check_direction(1, 1.0, 0.0)
+def test_search_direction_near_its_weights():
+    model.check_direction(1, math.cos(math.radians(80)), math.sin(math.radians(80)), 1.85, 1.85)
+    model.check_direction(3, -1.0, 0.0, -1.85, 0.0)
+    with pytest.raises(IncompleteResult, match="lies at 90.0 deg, 90.0 deg from its weights"):
+        model.check_direction(2, 0.0, 1.0, 3.45, 0.0)
+    with pytest.raises(IncompleteResult, match="lies at -179"):
+        model.check_direction(0, -1.0, -0.01, 3.45, 0.0)
     with pytest.raises(IncompleteResult, match="unit vector"):
-        model.check_direction(0, 0.5, 0.0)
+        model.check_direction(0, 0.5, 0.0, 3.45, 0.0)
 
 
 def test_searches_end_at_the_resolution():
