@@ -24,9 +24,10 @@ SEED = 1
 RESOLUTION = 0.05e-3
 HALF_BRACKET = 1.6e-3
 OVERDRIVE = 10e-3
-# Steps start on rising clock edges. Search steps last two clocks, so the decision read at the end of a
-# step was taken 1 ns earlier on an input held for 3 ns. Delay steps last one clock, and only the first
-# decision of a step is timed, 1 ns after the new input starts.
+# Steps start on rising clock edges. Search steps last two clocks, and the decision read at the end of
+# a step was taken 1 ns earlier, after one on the same input: one-clock steps moved the trip points by
+# up to 0.2 mV at the pins through the comparator's previous decision. Delay steps last one clock, and
+# only their first decision is timed, 1 ns after the new input starts.
 START = 4.54e-9
 STEP = 4e-9
 DELAY_STEP = 2e-9
