@@ -38,6 +38,9 @@ TMAX = "20p"
 PAIRS = [(0, 2), (1, 3)]
 # a search direction further than this from the channel's own weights leaves its comparator input too little
 MAX_SEARCH_ANGLE_DEG = 45
+# The tracking master latch has a gain near 2. The noise bench's operating point can leave a comparator
+# regenerating (comparator 2 of the schematic at ff_cold, gain 41000), which makes its noise vanish.
+LATCH_GAIN_RANGE = (1.0, 10.0)
 # The H tree is extracted without resistance, so the four comparators share one latch clock net
 # in the extracted core as in the schematic.
 LATCH_CLOCK = {channel: ("v(xdut.xcore.latchp)", "v(xdut.xcore.latchn)") for channel in range(4)}
@@ -154,6 +157,13 @@ def check_direction(channel, along_i, along_q, weight_i, weight_q):
                                f"from its weights, more than {MAX_SEARCH_ANGLE_DEG} deg")
 
 
+def check_latch_gain(channel, gain):
+    low, high = LATCH_GAIN_RANGE
+    if not low <= gain <= high:
+        raise IncompleteResult(f"comparator {channel} is not tracking at the noise bench's operating point "
+                               f"(master latch gain {gain:.4g})")
+
+
 def pair_step(pair, overdrives, length=STEP):
     """One step with each channel of the pair at its overdrive (a control expression) along its search direction."""
     i = " + ".join(f"({overdrive}) * ($direction_i{channel})" for channel, overdrive in zip(pair, overdrives))
@@ -267,6 +277,7 @@ def extract(folder, schematic_core, extra_body="", extra_stop=0.0, half_bracket=
     for channel in range(4):
         check_bracket(*brackets[channel])
         check_direction(channel, *directions[channel], weight_i[channel][0], weight_q[channel][0])
+        check_latch_gain(channel, latch_gain[channel][0])
 
     data = read_wrdata(folder / "timing.dat", saved)
     time = data["time"]

@@ -161,3 +161,11 @@ def test_search_direction_near_its_weights():
 def test_searches_end_at_the_resolution():
     for half_bracket in (1.6e-3, 12.8e-3):
         assert 2 * half_bracket / 2 ** model.halvings(half_bracket) == pytest.approx(model.RESOLUTION)
+
+
+def test_latch_gain_of_a_tracking_comparator():
+    model.check_latch_gain(0, 2.21)
+    with pytest.raises(IncompleteResult, match="comparator 2 is not tracking"):
+        model.check_latch_gain(2, 41195.6)
+    with pytest.raises(IncompleteResult):
+        model.check_latch_gain(1, math.nan)
