@@ -6,7 +6,6 @@ from boophase.measures import IncompleteResult
 CHANNELS = 4
 # per channel, in the order of a line of the parameter file that model/boophase_model.sv reads
 NAMES = ["weight_i", "weight_q", "offset", "noise", "sampling_delay", "decision_delay", "pole"]
-COUNT = 1 + CHANNELS * len(NAMES)
 
 
 def check_parameters(parameters):
