@@ -60,6 +60,10 @@ DECK = """boophase model parameters: gains, trip points and delays
 .include {netlist}
 {circuit}
 {stimulus}
+* KLU gave the same parameters as the default solver at tt on the extracted core, in four fifths
+* of the time
+.options klu
+
 .control
 set num_threads=1
 set wr_singlescale

@@ -5,9 +5,11 @@ The plan of boophase was reviewed before design work by reading and hand calcula
 was changed for each finding below. A second reading of the plan gave cases C1 to C3. Runs of the
 first whole circuit gave findings M1 to M8. The clock delay line added for M7 changed the
 architecture, so it was reviewed again the same way, by a reader given only the specification,
-the plan and the change, which gave D1 to D5. This table keeps each finding with its failing case,
-its fix in the design and the bench or test that covers it. "Open" means that the covering part is
-not built yet, and the item stands in signoff/pending.
+the plan and the change, which gave D1 to D5. The plan's sections on the whole macro, the offset
+trim and the run time were reviewed once more in the same way, which gave T1 to T6, and a review
+of the signed-off design and its runs gave N1 to N8. This table keeps each finding with its
+failing case, its fix in the design and the bench or test that covers it. "Open" means that the
+covering part is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -218,3 +220,108 @@ not built yet, and the item stands in signoff/pending.
      - The datasheet and README give clk_out's delay with the delay line, from the model bench at
        each corner.
      - model bench (clk_out delay printed at every corner)
+   * - T1
+     - With the trimmed rows added, CI would take near 300 CPU minutes against the 180 that a
+       two-core machine can finish in its 120 minutes.
+     - serious
+     - CI keeps one trimmed row in the mismatch bench's own run, the other trimmed figures are a
+       recorded make target and model records, the decision bench is cut, and the planted faults
+       aim at short benches.
+     - the CPU table in README.md and the CPU time of ``bash .ci/run`` in a fresh clone (N1); the
+       trimmed rows are open
+   * - T2
+     - Layout keys on every drawn leaf would move the statistical benches onto extracted netlists,
+       about ten times the CPU time of a mismatch sample.
+     - serious
+     - The layout key goes on the top cell and the core only; the statistical benches keep
+       schematic leaves.
+     - open: the macro is not drawn yet
+   * - T3
+     - The top cell, its routes, pins and abstract would never be checked, since kind models runs
+       no DRC, LVS or LEF check.
+     - serious
+     - The top cell gets its own analog configuration with DRC, LVS, the LEF check and one row.
+     - open: the macro is not drawn yet
+   * - T4
+     - A second calibration from code 63 that needs 96 ends at 63 with cal_done raised.
+     - serious
+     - Calibration first sets every code to mid-scale.
+     - open: the trim is not built yet
+   * - T5
+     - A +/-80 mV trim DAC costs 0.13 mW a channel and 48 mV of gain-stage common mode at ss_hot.
+     - minor
+     - Range +/-55 mV, about 50 uA and 33 mV of drop.
+     - open: the trim is not built yet
+   * - T6
+     - cal_done as first worded rises only at code 127, and a two-clock wait has no margin.
+     - minor
+     - cal_done once bit 0 is decided; three clocks of wait a bit.
+     - open: the trim is not built yet
+   * - N1
+     - ``bash .ci/run`` in a fresh clone of commit 387889d ended SIGNOFF FAIL after 35.7 min: the
+       decision bench (17.4 min at tt beside seven other runs) had not finished within its 20
+       minute time-out at three corners. Pinned to two cores the run took 82 min.
+     - serious
+     - The decision bench takes 128 clocks in place of 231 (searches of two channel pairs in
+       alternate clocks, channels 0 and 2 alternating in their sequences), with the KLU solver
+       and 40 ps steps: about 5.5 CPU minutes a corner (design notes). Every bench's time-out is
+       at least three times its time in the CI run, and q_minus_i_sign reruns core_skew of the
+       core alone in place of the whole-circuit phasor.
+     - the CPU table in README.md, from ``bash .ci/run`` in a fresh clone of the final commit
+   * - N2
+     - The core's vdd was strapped at its left edge only and vss at its right only, on 1.6 um met1
+       carrying 4.2 mA: about 35 mV from end to end, which changes the weights of the combined
+       channels' two units (estimated 1.5 deg at 100 mV and 5 deg at 30 mV on every die). The
+       capacitance-only extraction can't show it.
+     - serious
+     - Every row's rails are 2.8 um of met1 strapped at both ends to both supplies. By hand
+       estimate the two tails of a channel differ by 19 uV at most and the two loads of a pair by
+       0.39 mV (design notes).
+     - layout/rails.py and tests/test_rails.py (fails when a difference reaches 1 mV); not
+       simulated
+   * - N3
+     - The mismatch rows run at 100 mV only. At 30 mV over the 20 samples a copy of the bench
+       gave a worst PA of 28.9 deg, with 13 samples above 10 deg.
+     - serious
+     - The mismatch bench takes its amplitude from the run, and its bracket doubles where 25.6
+       deg covers less than 20 mV of offset. ``make mismatch-range`` runs the 20 samples at 30 mV
+       and 600 mV; the untrimmed converter misses 10 deg at 30 mV on most dice, which the offset
+       trim is to close.
+     - ``make mismatch-range`` (recorded in README.md and the datasheet); the trimmed row is open
+   * - N4
+     - The model's noise estimate (0.58 to 0.65 mV rms at the pins) makes a 1 mV decision wrong
+       about 5 % of the time, while decision_1mv holds only in noiseless transients.
+     - medium
+     - The datasheet gives that rate beside the row.
+     - the model bench's noise parameter at ss_hot and ss_cold
+   * - N5
+     - The model bench took its parameters from the schematic core (input pole 72 ps) while the
+       drawn core's pole is 162 to 176 ps and its delays 204 to 213 ps, and it sampled each
+       channel at its decision delay.
+     - medium
+     - The model bench takes its parameters from the extracted core, and each channel samples at
+       its latch clock's falling edge.
+     - pa_59m94_model at every corner and the PA against frequency curve of the datasheet
+   * - N6
+     - Comments and records that the netlists contradict: the comparator's cross pair and master
+       tail, the clock buffer's first tail, the converter's tail and pair headroom, stale sum-node
+       capacitances, xm10 and xm11 drawn with four fingers against two, and R1 and R3 still
+       naming parts as not built.
+     - medium
+     - Every comment corrected to the netlist and the headroom bench; the converter mended (see
+       the design notes); each channel's sum tracks between grounded shields, with p and n within
+       0.7 fF; xm10 and xm11 drawn with two fingers.
+     - the headroom bench of ``make crossings``, the core's LVS and extraction
+   * - N7
+     - The clock buffer sat below the comparator row, while a 50 um gap at the row's centre
+       stayed empty.
+     - minor
+     - The buffer sits in the middle of the comparator row, and the core is 222 x 159 um in
+       place of 218 x 210 um; its four clock routes are mirror images.
+     - the core's sign-off (DRC, LVS, core_skew) and skew
+   * - N8
+     - ``make mismatch-extracted`` stopped with "the schematic of core has no .subckt preamp",
+       since benches/extracted.toml did not list the core's blocks.
+     - medium
+     - The configuration lists them.
+     - ``make mismatch-extracted`` on the final commit (README.md)
