@@ -5,7 +5,7 @@ PYTHON_BASE ?= /usr/bin/python3
 
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup test layout phasor slope mismatch offsets decision model model_seeds agreement logic flow range crossings mismatch-extracted datasheet-runs plots signoff
+.PHONY: setup test layout phasor slope mismatch offsets decision model model_seeds agreement logic flow range crossings converter mismatch-extracted datasheet-runs plots signoff
 
 setup: $(VENV)/ready
 
@@ -51,6 +51,10 @@ CROSSINGS := ss_cold_typ,ff_hot_low_supply,ss_cold_passives_low,ff_hot_passives_
 crossings: setup $(DECODER_VVP)
 	signoff sim benches/crossings.toml headroom --out build/crossings_headroom
 	signoff sim benches/crossings.toml phasor decision --corner $(CROSSINGS) --out build/crossings
+
+# the delays and duty cycle of a data converter and the clock converter at every corner, outside CI
+converter: setup
+	signoff sim benches/crossings.toml converter --out build/converter
 
 # the mismatch samples on the extracted core, outside CI
 mismatch-extracted: setup layout

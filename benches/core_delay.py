@@ -44,7 +44,7 @@ rqn eqn bqn 405
 {clock}
 xcore bip bin bqp bqn clk_p clk_n c0p c0n c1p c1n c2p c2n c3p c3n convp convn ib_preamp ib_comparator0 ib_comparator1 ib_comparator2 ib_comparator3 ib_clock vdd 0 core
 
-* the converters' input pairs, 2/0.15 um, on each output
+* the converters' input pairs, 3/0.15 um, on each output
 {loads}
 
 .control
@@ -85,7 +85,7 @@ def main():
                              f'echo "delay {channel} {edge} $&delay"']
     stop = FIRST_STEP + len(i_levels) * bench.PERIOD
     outputs = [f"let output{channel} = v(c{channel}p) - v(c{channel}n)" for channel in range(4)]
-    loads = "\n".join(f"xload{channel}{side} 0 c{channel}{side} 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58"
+    loads = "\n".join(f"xload{channel}{side} 0 c{channel}{side} 0 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58"
                       for channel in range(4) for side in "pn")
     deck = DECK.format(header=header, netlist=netlist, clock=bench.CLOCK, i_plus=waveform(i_levels, 0.5), i_minus=waveform(i_levels, -0.5),
                        q_plus=waveform(q_levels, 0.5), q_minus=waveform(q_levels, -0.5), loads=loads,

@@ -112,7 +112,7 @@ def main():
             worst[group, role][phase].append((float(margin), abs(float(current))))
     print(f"{'block':28s} {'devices':12s} {'clock high':>11s} {'clock low':>11s}  (vds - vdsat in V, conducting devices)")
     # every tail is meant to stay 0.1 V above saturation; clock pairs may switch in triode, and a
-    # converter's pair leaves saturation by design when its mirror pulls the output low
+    # converter's gain-side device leaves saturation while it holds the gain node low
     tails, pairs = [], []
     for (group, role), phases in worst.items():
         cells = []

@@ -129,10 +129,10 @@ environment, and compiles the decoder for the whole-circuit runs (build/cosim/de
 `make agreement` run the other benches at one corner (`CORNER=ss_hot` and so on), `make logic` and
 `make flow` the decoder's testbenches and its flow, and `make signoff` runs the whole sign-off of one
 configuration (`CONFIG=signoff/core.toml` for the core). `make range`, `make crossings`,
-`make mismatch-extracted` and `make datasheet-runs` run the recorded checks that stay outside CI,
-and `make plots COMMIT=...` draws the datasheet's curves from them (it installs matplotlib into the
-virtual environment). `bash .ci/run` installs the system packages, runs the tests, draws the core
-and then runs `signoff run` on every configuration in signoff/.
+`make converter`, `make mismatch-extracted` and `make datasheet-runs` run the recorded checks that
+stay outside CI, and `make plots COMMIT=...` draws the datasheet's curves from them (it installs
+matplotlib into the virtual environment). `bash .ci/run` installs the system packages, runs the
+tests, draws the core and then runs `signoff run` on every configuration in signoff/.
 
 The project needs ngspice 45 (with its Icarus shim for d_cosim), Icarus Verilog 13, Yosys with
 read_slang, OpenROAD and the OpenROAD flow scripts under FLOW_HOME, the SKY130 kit under PDK_ROOT,
@@ -158,6 +158,7 @@ everything that failed is on the list of open items, signoff/pending, which CI p
 | core_delay | command (core configuration) | the core alone, driven from 405 ohm at vdd - 0.3 V and loaded by converter input pairs; clock-edge-to-decision delay of each channel at 10 mV | under 0.5 min a corner |
 | headroom | command (outside CI) | operating point of the whole circuit with 600 mV on I and the clock static in each phase; vds - vdsat of every tail, signal pair and clock pair | seconds |
 | power | command (outside CI) | the blocks of the whole circuit on separate supplies during a 100 mV phasor, core blocks as schematics; mean power of each block | 1 min |
+| converter | deck (outside CI) | bias, clock buffer, four comparators (one deciding alternate 100 mV inputs), a data converter into a flip-flop's D pin, the clock converter into the delay line and four clock pins; each converter's rising and falling delay from its input's crossing, duty cycle, the sampling edge to D, clk_out after clk_p and each converter's supply power | 8 s a corner |
 
 Every command bench ramps its differential sources in 75 ps (60 ps 10 to 90 %) ahead of the 50 ohm
 source resistors. Every bench measures the pin-to-EMF ratio of the termination in the same run,
