@@ -46,13 +46,16 @@ accuracy of 0 deg at all four, with 24.0 to 25.6 mW. The decision bench, run aga
 e164fff with the shortened clock delay line, gave no wrong decision at 1 mV after full scale, a
 skew of 5.2 to 8.6 ps, capture setup windows of 0.801 to 0.964 ns and hold windows of 0.561 to
 0.658 ns. With the longer delay line of commit e22b45a the hold windows had been 0.469 ns at
-ss_cold_typ and 0.463 ns at ss_cold_passives_low (design review, M8).
+ss_cold_typ and 0.463 ns at ss_cold_passives_low (design review, M8). The converter bench
+(``make converter``) on commit cb56ffc gave 153 to 184 ps rising and 190 to 249 ps falling from
+the comparator's crossing to the data converter's output at the four crossings, 162 to 192 ps and
+181 to 248 ps for the clock converter, and a clock duty cycle of 50.9 to 52.8 %.
 
 Headroom
 --------
 
 The table gives the least vds - vdsat (V) of the conducting devices of each group over both clock
-phases, from the headroom bench of ``make crossings`` on commit e22b45a, at the locked corners as
+phases, from the headroom bench of ``make crossings`` on commit cb56ffc, at the locked corners as
 well. A device that carries less than a tenth of its pair's current is left out.
 
 .. list-table::
@@ -62,62 +65,74 @@ well. A device that carries less than a tenth of its pair's current is left out.
      - input buffer tails
      - other tails of the buffers, preamplifier, comparators and clock buffer
      - converter tails
+     - converter pairs
      - signal pairs
      - clock pairs
    * - tt
      - 0.145
      - 0.277
-     - 0.192
+     - 0.359
+     - -0.203
      - 0.242
      - 0.016
    * - ss_hot
      - 0.120
      - 0.133
-     - -0.061
+     - 0.121
+     - -0.262
      - 0.098
      - -0.037
    * - ss_cold
      - 0.113
      - 0.193
-     - 0.034
+     - 0.167
+     - -0.182
      - 0.253
      - 0.006
    * - ff_cold
      - 0.173
      - 0.328
-     - 0.463
+     - 0.601
+     - -0.152
      - 0.324
      - 0.071
    * - ss_cold_typ
      - 0.126
      - 0.221
-     - 0.066
+     - 0.203
+     - -0.171
      - 0.323
      - 0.007
    * - ff_hot_low_supply
      - 0.167
      - 0.195
-     - 0.038
+     - 0.229
+     - -0.237
      - 0.130
      - -0.019
    * - ss_cold_passives_low
      - 0.149
      - 0.226
-     - 0.103
+     - 0.242
+     - -0.157
      - 0.398
      - 0.009
    * - ff_hot_passives_high
      - 0.157
      - 0.161
-     - -0.002
+     - 0.184
+     - -0.255
      - 0.056
      - -0.015
 
-The clock pairs switch in triode by design. The converters' tails fall out of saturation while
-the converter's mirror pulls its output low, which the converter's function allows. The input
-buffer's low-side tail now keeps 0.113 V or more at every corner, above the plan's 0.1 V (design
-review, M2). The signal pairs keep only 0.056 V at ff_hot_passives_high and 0.098 V at ss_hot,
-which moved no crossing or decision in these runs.
+The clock pairs switch in triode by design. Every tail keeps 0.113 V or more above its saturation
+voltage at all eight corners, so the tail_headroom row of benches/crossings.toml is met. The least
+is the input buffer's low-side tail at ss_cold (design review, M2), and the converters' tails keep
+0.121 V or more. The gain-side device of each converter's pair leaves saturation while it holds
+the gain node low, because at dc it can carry only the copy of the other side's current that the
+mirror supplies. The converter pairs column gives that state, and the conducting device of the
+other state keeps 0.055 V or more. The signal pairs keep only 0.056 V at ff_hot_passives_high and
+0.098 V at ss_hot, which moved no crossing or decision in these runs.
 
 Ends of the input range
 -----------------------

@@ -95,6 +95,7 @@ Outside CI, on the commits named:
 |---|---|---|
 | phasor at 30 mV and 600 mV at ss_hot, ss_cold and ff_cold, extracted core, commit db6052c | `make range` | 0 code errors, 0 decoder differences and 0 deg of phase accuracy in all six runs; 23.8 to 33.4 mW (the power row binds at tt only, but `signoff sim` judges it at every corner asked for, so the command ends with a miss at ff_cold and exits 1) |
 | the crossings of the ranges (ss -40 C and ff 125 C at 1.62 V with typical passives, ss -40 C with low and ff 125 C with high passives), schematic core | `make crossings` | phasor at 100 mV (commit e22b45a): 0 code errors and 0 deg at all four; decision (commit e164fff): 0 wrong decisions, skew 5.2 to 8.6 ps, capture windows of 0.801 ns or more before and 0.561 ns or more after clk_out; the headroom table is in doc/crossings.rst |
+| delays and duty cycle of a data converter and the clock converter at the eight corners of benches/crossings.toml, commit cb56ffc | `make converter` | from the input's crossing, 100 to 184 ps rising and 179 to 249 ps falling for the data converter and 107 to 192 ps and 177 to 248 ps for the clock converter (205, 223, 215 and 212 ps at ss_hot), clock duty cycle 49.9 to 53.5 % |
 | the phasor at six amplitudes and the power of each block at tt, commit db6052c | `make datasheet-runs` | the curves and the power table of doc/datasheet.rst |
 
 The mismatch samples were simulated on the extracted core once, in the sign-off run of commit
