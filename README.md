@@ -95,6 +95,7 @@ Outside CI, on the commits named:
 |---|---|---|
 | phasor at 30 mV and 600 mV at ss_hot, ss_cold and ff_cold, extracted core, commit db6052c | `make range` | 0 code errors, 0 decoder differences and 0 deg of phase accuracy in all six runs; 23.8 to 33.4 mW (the power row binds at tt only, but `signoff sim` judges it at every corner asked for, so the command ends with a miss at ff_cold and exits 1) |
 | the crossings of the ranges (ss -40 C and ff 125 C at 1.62 V with typical passives, ss -40 C with low and ff 125 C with high passives), schematic core | `make crossings` | phasor at 100 mV (commit e22b45a): 0 code errors and 0 deg at all four; decision (commit e164fff): 0 wrong decisions, skew 5.2 to 8.6 ps, capture windows of 0.801 ns or more before and 0.561 ns or more after clk_out; the headroom table is in doc/crossings.rst |
+| delays and duty cycle of a data converter and the clock converter at the eight corners of benches/crossings.toml, commit cb56ffc | `make converter` | from the input's crossing, 100 to 184 ps rising and 179 to 249 ps falling for the data converter and 107 to 192 ps and 177 to 248 ps for the clock converter (205, 223, 215 and 212 ps at ss_hot), clock duty cycle 49.9 to 53.5 % |
 | the phasor at six amplitudes and the power of each block at tt, commit db6052c | `make datasheet-runs` | the curves and the power table of doc/datasheet.rst |
 
 The mismatch samples were simulated on the extracted core once, in the sign-off run of commit
@@ -133,10 +134,10 @@ environment, and compiles the decoder for the whole-circuit runs (build/cosim/de
 `make agreement` run the other benches at one corner (`CORNER=ss_hot` and so on), `make logic` and
 `make flow` the decoder's testbenches and its flow, and `make signoff` runs the whole sign-off of one
 configuration (`CONFIG=signoff/core.toml` for the core). `make range`, `make crossings`,
-`make mismatch-extracted` and `make datasheet-runs` run the recorded checks that stay outside CI,
-and `make plots COMMIT=...` draws the datasheet's curves from them (it installs matplotlib into the
-virtual environment). `bash .ci/run` installs the system packages, runs the tests, draws the core
-and then runs `signoff run` on every configuration in signoff/.
+`make converter`, `make mismatch-extracted` and `make datasheet-runs` run the recorded checks that
+stay outside CI, and `make plots COMMIT=...` draws the datasheet's curves from them (it installs
+matplotlib into the virtual environment). `bash .ci/run` installs the system packages, runs the
+tests, draws the core and then runs `signoff run` on every configuration in signoff/.
 
 The project needs ngspice 45 (with its Icarus shim for d_cosim), Icarus Verilog 13, Yosys with
 read_slang, OpenROAD and the OpenROAD flow scripts under FLOW_HOME, the SKY130 kit under PDK_ROOT,
@@ -162,6 +163,7 @@ everything that failed is on the list of open items, signoff/pending, which CI p
 | core_delay | command (core configuration) | the core alone, driven from 405 ohm at vdd - 0.3 V and loaded by converter input pairs; clock-edge-to-decision delay of each channel at 10 mV | under 0.5 min a corner |
 | headroom | command (outside CI) | operating point of the whole circuit with 600 mV on I and the clock static in each phase; vds - vdsat of every tail, signal pair and clock pair | seconds |
 | power | command (outside CI) | the blocks of the whole circuit on separate supplies during a 100 mV phasor, core blocks as schematics; mean power of each block | 1 min |
+| converter | deck (outside CI) | bias, clock buffer, four comparators (one deciding alternate 100 mV inputs), a data converter into a flip-flop's D pin, the clock converter into the delay line and four clock pins; each converter's rising and falling delay from its input's crossing, duty cycle, the sampling edge to D, clk_out after clk_p and each converter's supply power | 8 s a corner |
 
 Every command bench ramps its differential sources in 75 ps (60 ps 10 to 90 %) ahead of the 50 ohm
 source resistors. Every bench measures the pin-to-EMF ratio of the termination in the same run,
