@@ -402,3 +402,29 @@ out and exits non-zero if fewer edges count than it judged decisions. The rows c
 capture_hold keep their 0.5 ns. With the fast 1 mV decisions of the present circuit, clk_out now
 sits about 0.3 ns after the middle of the data window, where the delay line, sized for 1 mV
 decisions that took up to 1.41 ns, placed it.
+
+Converter tail out of saturation
+--------------------------------
+
+The headroom bench put the converters' tails 0.061 V below saturation at ss_hot, while the
+converter's comments claimed headroom at ss. While the gain node is low the tail sits one
+gate-source voltage below the low input, a comparator swing (0.4 to 0.48 V) under vdd. The tail
+and its diode are now eight times wider at the same 4 um fingers and 0.25 mA (160/0.5 and 32/0.5
+um), and the pair is 3/0.15 um: a narrower pair pulls the tail lower, and a wider one leaves the
+mirror-side device unsaturated at ss_cold, which the 12/0.35 um mirror (was 8/0.35) holds up. The
+first inverter's pull-up is 7 um (was 4) to raise its trip point and win back part of the slower
+falling edge. Every converter tail now keeps 0.121 V or more above vdsat over the eight corners of
+benches/crossings.toml (headroom bench on commit cb56ffc, doc/crossings.rst). In the converter bench
+(``make converter``) rising edges are about 10 ps slower and falling edges 20 to 42 ps slower
+(worst at ss_cold), and the clock converter's duty cycle moves by under 0.5 point.
+
+The gain-side device of the pair still leaves saturation while it holds the gain node low, by
+0.15 to 0.26 V. The gain node's only pull-up is m6, which copies m3's current, so at dc m4 carries
+no more than m3 and sits in triode with the gain node near the tail. Keeping it saturated needs a
+source into the gain node about one threshold below vdd, which lies within 0.1 to 0.2 V of the
+first inverter's trip point. A static clamp on the gain node (244 to 316 ps at ss_hot and up to
+0.3 mA at ff_cold), a clamp switched on after the output edge (238 and 260 ps at ss_hot, no margin
+at ff_cold) and a symmetric load with an NMOS mirror (230 to 280 ps at tt) all reached the margin
+but broke the delay, in scratch copies of the converter bench. The triode state is the converter's
+held output and no row of the plan covers it; the converter pairs' column of the headroom table
+shows it.
