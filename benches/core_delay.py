@@ -15,6 +15,8 @@ FIRST_STEP = bench.FIRST_FALL + 0.35e-9
 RAMP = 75e-12
 # per channel: settle low, step high (rising decision), step low (falling decision), hold
 PATTERN = [-1, 1, -1, -1]
+# ngspice's error line for a measure that found no crossing in its window
+NO_CROSSING = r"Error: measure\s+output(\d)(rise|fall)\s+when\(WHEN\) : out of interval"
 
 DECK = """boophase core, clock-edge-to-decision delay of each channel at 10 mV
 .include {header}
@@ -79,8 +81,12 @@ def main():
                 # level n ramps in 0.35 ns after falling edge n - 1 and is sampled by falling edge n
                 sample = bench.FIRST_FALL + (len(i_levels) - 1) * bench.PERIOD
                 edge = "rise" if sign > 0 else "fall"
+                # a decision is looked for until the next sampling edge; where none comes, the measure
+                # fails, the zero set before it stays, and the delay printed is negative
                 measures += [f"meas tran clock{channel}{edge} when clock = 0 fall = 1 from = {sample - 0.2e-9:.4g}",
-                             f"meas tran output{channel}{edge} when output{channel} = 0 {edge} = 1 from = {sample - 0.2e-9:.4g}",
+                             f"let output{channel}{edge} = 0",
+                             f"meas tran output{channel}{edge} when output{channel} = 0 {edge} = 1 from = {sample - 0.2e-9:.4g}"
+                             f" to = {sample + bench.PERIOD - 0.2e-9:.4g}",
                              f"let delay = output{channel}{edge} - clock{channel}{edge}",
                              f'echo "delay {channel} {edge} $&delay"']
     stop = FIRST_STEP + len(i_levels) * bench.PERIOD
@@ -91,18 +97,31 @@ def main():
                        q_plus=waveform(q_levels, 0.5), q_minus=waveform(q_levels, -0.5), loads=loads,
                        stop=f"{stop:.4g}", measures="\n".join(outputs + measures))
     try:
-        output = bench.run(folder, "core_delay", deck)
+        output = bench.run(folder, "core_delay", deck, expected=NO_CROSSING)
         found = re.findall(r"^delay (\d) (rise|fall) (\S+)$", output, re.MULTILINE)
-        delays = [1e12 * float(delay) for _, _, delay in found]
-        if any(not 0 < delay < 1000 for delay in delays):
-            raise IncompleteResult(f"a decision delay lies outside 0 to 1000 ps: {delays}")
-        skew = skew_ps(delays)
+        if len(found) != 8:
+            raise IncompleteResult(f"expected 8 delays, got {len(found)}")
+        failed = set(re.findall(r"^\s*meas tran output(\d)(rise|fall) when .* failed!$", output, re.MULTILINE))
+        failed |= set(re.findall(NO_CROSSING, output, re.MULTILINE))
+        delays, missed = [], []
+        for channel, edge, delay in found:
+            if (channel, edge) in failed:
+                missed.append(f"{channel} {edge}")
+                continue
+            delay = 1e12 * float(delay)
+            if not 0 < delay < 1000:
+                raise IncompleteResult(f"the {edge} decision of channel {channel} lies outside 0 to 1000 ps: {delay:.0f} ps")
+            delays.append(delay)
     except (RuntimeError, ValueError, IncompleteResult) as error:
         print(f"core_delay: {error}")
         return 1
     print("clock to decision (ps), rising and falling by channel: " + " ".join(f"{delay:.0f}" for delay in delays))
-    print(f"timed_crossings = {len(delays)}")
-    print(f"skew_ps = {skew:.1f}")
+    print(f"decisions = {len(delays)}")
+    if missed:
+        # a channel that makes no decision has no delay, so the skew is left unprinted and its row fails
+        print("no decision within a clock period of the step (channel, edge): " + ", ".join(missed))
+        return 0
+    print(f"skew_ps = {skew_ps(delays):.1f}")
     return 0
 
 

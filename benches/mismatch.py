@@ -51,6 +51,7 @@ xconverter2 c2p c2n d2 ib_converter2 vdd 0 cml_to_cmos
 xconverter3 c3p c3n d3 ib_converter3 vdd 0 cml_to_cmos
 xconverter_clock convp convn clk_out ib_converter_clock vdd 0 cml_to_cmos
 
+.options klu
 .control
 set num_threads=1
 {ratio}
@@ -98,7 +99,9 @@ def main():
         print("mismatch: no amplitude, SIGNOFF_AMP is not set")
         return 1
     stop = START + (len(CROSSINGS) * (HALVINGS + 2) + 2) * STEP
-    body = [bench.start(START, f"{stop:.4g}")]
+    # 40 ps steps at most, as in the decision bench: over the 20 samples at 100 mV every trip angle
+    # stayed within 0.1 deg of the 10 ps run, at a quarter of its time (design notes)
+    body = [bench.start(START, f"{stop:.4g}", "40p")]
     body += [crossing_text(index, channel, angle) for index, (channel, angle) in enumerate(CROSSINGS)]
     body += [angle_step("0", 0, ""), "let pin = v(i_p)[last] - v(i_n)[last]", 'echo "pin_amplitude = $&pin"']
     netlist_header, netlist = bench.header()

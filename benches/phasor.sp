@@ -86,8 +86,10 @@ save v(par_amp) v(par_t0) v(par_freq) v(par_phase)
 * the EMF is set inside the transient, which stops after its first picosecond and resumes, because
 * an op or a reset after an analysis would start Icarus a second time in this process, and libvvp
 * can't be restarted (ngspice-45 then hangs)
+* steps of 40 ps at most: at tt the three amplitudes gave the same states as at 20 ps and power
+* within 0.03 %, in 70 % of the time (design notes)
 stop when time > 1p
-tran 5p 424n 0 20p
+tran 5p 424n 0 40p
 
 * pin-to-EMF ratio of the termination at the start
 let pin_start = sqrt((v(i_p)[0] - v(i_n)[0])^2 + (v(q_p)[0] - v(q_n)[0])^2)

@@ -95,13 +95,17 @@ def header():
     return os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
 
 
-def run(folder, name, deck):
-    """Run one deck in batch mode and return its output; raise on any ngspice error."""
+def run(folder, name, deck, expected=None):
+    """Run one deck in batch mode and return its output; raise on any ngspice error. expected is a
+    pattern of error lines that the bench reads as a result (a measure that found no crossing);
+    every other error line still raises."""
     (folder / f"{name}.sp").write_text(deck)
     result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
     output = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(output)
-    if result.returncode != 0 or re.search(r"^\s*Error", output, re.MULTILINE):
+    errors = [line for line in re.findall(r"^\s*Error.*$", output, re.MULTILINE)
+              if not (expected and re.fullmatch(expected, line.strip()))]
+    if result.returncode != 0 or errors:
         raise RuntimeError(f"ngspice failed on {name}.sp, see {name}.log")
     return output
 

@@ -403,6 +403,21 @@ capture_hold keep their 0.5 ns. With the fast 1 mV decisions of the present circ
 sits about 0.3 ns after the middle of the data window, where the delay line, sized for 1 mV
 decisions that took up to 1.41 ns, placed it.
 
+Step limits of the mismatch and phasor benches
+----------------------------------------------
+
+The fresh-clone CI run of commit 8e65e64 passed the boophase configuration but used 206 CPU
+minutes (12,260 s user and 106 s system by ``/usr/bin/time``) in 35.3 minutes of wall time, over
+the plan's 180 and 30. The six phasor runs took 68 minutes and the 20 mismatch samples 44. The
+mismatch bench opened its transient with no maximum step, so ngspice capped every step at the
+10 ps print step. With KLU and steps of up to 40 ps, as in the decision bench, a scratch copy of
+the same commit run over the 20 samples at 100 mV gave every trip angle within 0.1 deg of the
+sign-off run, the same worst PA (8.2 deg), in 12.1 CPU minutes against 43.7. The phasor deck
+already used KLU at 20 ps steps; at 40 ps (``signoff sim signoff/boophase.toml phasor --corner
+tt`` on two scratch copies of commit 8e65e64 differing only in the step) the three amplitudes
+gave identical phase-state records and power within 0.03 % (28.795 against 28.788 mW at 100 mV),
+in 12.1 CPU minutes against 17.2.
+
 Converter tail out of saturation
 --------------------------------
 
