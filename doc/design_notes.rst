@@ -418,6 +418,21 @@ tt`` on two scratch copies of commit 8e65e64 differing only in the step) the thr
 gave identical phase-state records and power within 0.03 % (28.795 against 28.788 mW at 100 mV),
 in 12.1 CPU minutes against 17.2.
 
+A planted fault that left its row without a value
+-------------------------------------------------
+
+The core's planted fault q_minus_i_sign wires the -I pair of channel 3 to +I, so the channel forms
+Q+I. It was aimed at core_skew, and in the CI run of commit 8e65e64 it was not counted: a step
+along channel 3's own direction gives Q+I no input, so channel 3 never decided, its measures found
+no crossing, ngspice printed errors and the delay bench exited 1. signoff counts a fault only
+where an item goes from pass to fail, and a row with no value is neither. The delay bench now
+looks for each decision up to the next sampling edge, reads a measure that finds no crossing as a
+decision not made (every other ngspice error still fails the run), prints the number of decisions
+made, and prints no skew when one is missing. The core's row core_decisions asks for all eight. In
+a scratch copy of commit 8e65e64 with the fault and the new bench, ``signoff sim signoff/core.toml
+core_delay --corner tt`` gave 6 decisions (channel 3's rising and falling ones missing); without
+the fault it gave 8 and a skew of 7.3 ps.
+
 Converter tail out of saturation
 --------------------------------
 

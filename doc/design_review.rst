@@ -7,7 +7,7 @@ first whole circuit gave findings M1 to M8. The clock delay line added for M7 ch
 architecture, so it was reviewed again the same way, by a reader given only the specification,
 the plan and the change, which gave D1 to D5. The plan's sections on the whole macro, the offset
 trim and the run time were reviewed once more in the same way, which gave T1 to T6, and a review
-of the signed-off design and its runs gave N1 to N8. This table keeps each finding with its
+of the signed-off design and its runs gave N1 to N8, and its CI run N9. This table keeps each finding with its
 failing case, its fix in the design and the bench or test that covers it. "Open" means that the
 covering part is not built yet.
 
@@ -264,9 +264,12 @@ covering part is not built yet.
      - serious
      - The decision bench takes 128 clocks in place of 231 (searches of two channel pairs in
        alternate clocks, channels 0 and 2 alternating in their sequences), with the KLU solver
-       and 40 ps steps: about 5.5 CPU minutes a corner (design notes). Every bench's time-out is
-       at least three times its time in the CI run, and q_minus_i_sign reruns core_skew of the
-       core alone in place of the whole-circuit phasor.
+       and 40 ps steps: about 5.5 to 6.5 CPU minutes a corner (design notes), over the plan's 4
+       (signoff/pending). The CI run of commit 8e65e64 still took 206 CPU minutes, so the
+       mismatch bench now uses KLU and the mismatch and phasor benches 40 ps steps (design
+       notes). Every bench's time-out is at least three times its time in the CI run, and
+       q_minus_i_sign reruns the core's delay bench alone in place of the whole-circuit phasor
+       (N9).
      - the CPU table in README.md, from ``bash .ci/run`` in a fresh clone of the final commit
    * - N2
      - The core's vdd was strapped at its left edge only and vss at its right only, on 1.6 um met1
@@ -308,9 +311,11 @@ covering part is not built yet.
        capacitances, xm10 and xm11 drawn with four fingers against two, and R1 and R3 still
        naming parts as not built.
      - medium
-     - Every comment corrected to the netlist and the headroom bench; the converter mended (see
-       the design notes); each channel's sum tracks between grounded shields, with p and n within
-       0.7 fF; xm10 and xm11 drawn with two fingers.
+     - Every comment corrected to the netlist and the headroom bench; the converter's tail kept
+       0.121 V or more above saturation at every corner, while the gain-side device of its pair
+       stays in triode when it holds the gain node low, which doc/crossings.rst and the design
+       notes state as a miss; each channel's sum tracks between grounded shields, with p and n
+       within 0.7 fF; xm10 and xm11 drawn with two fingers.
      - the headroom bench of ``make crossings``, the core's LVS and extraction
    * - N7
      - The clock buffer sat below the comparator row, while a 50 um gap at the row's centre
@@ -325,3 +330,13 @@ covering part is not built yet.
      - medium
      - The configuration lists them.
      - ``make mismatch-extracted`` on the final commit (README.md)
+   * - N9
+     - In the CI run of commit 8e65e64 the core's planted fault q_minus_i_sign (channel 3 wired
+       as Q+I) was not counted: with no input along its direction channel 3 never decided, the
+       delay bench exited with an error, and core_skew had no value, while signoff counts a
+       fault only where an item goes from pass to fail.
+     - serious
+     - The delay bench looks for each decision within one clock period, counts the decisions
+       made, and leaves the skew unprinted when one is missing; the new row core_decisions (8
+       of 8) takes the fault.
+     - the core's faults in ``bash .ci/run``; at tt the faulted copy gave 6 decisions

@@ -150,17 +150,17 @@ everything that failed is on the list of open items, signoff/pending, which CI p
 
 | bench | form | what it does | CPU time |
 |---|---|---|---|
-| phasor | deck with a post step | whole circuit with the decoder under d_cosim (Icarus), I and Q at 2.5 MHz, 10 warm-up and 200 counted clocks from a 0.9 deg start phase; code errors (with every difference between phase and bubble and the decoding of the code one clock earlier), sector widths, PA and supply power from the transient, steps of up to 20 ps | 7.5 min a run, 6 runs |
+| phasor | deck with a post step | whole circuit with the decoder under d_cosim (Icarus), I and Q at 2.5 MHz, 10 warm-up and 200 counted clocks from a 0.9 deg start phase; code errors (with every difference between phase and bubble and the decoding of the code one clock earlier), sector widths, PA and supply power from the transient, KLU and steps of up to 40 ps | TBD_PHASOR |
 | slope | deck with a post step | buffers and preamplifier swept in phasor angle at 100 mV and 600 mV; the slope per volt of each combined channel at its crossings, 600 mV over 100 mV | under 1.5 min a corner |
-| mismatch | command | buffers, core schematic and converters; for each of the eight crossings a successive-approximation search over +/-25.6 deg with both ends simulated and nine halvings, two clocks a step in one paused and resumed transient; PA from the eight trip angles | 1.0 min a sample, 20 samples |
+| mismatch | command | buffers, core schematic and converters at the run's amplitude; for each of the eight crossings a successive-approximation search over +/-25.6 deg with both ends simulated and nine halvings (+/-51.2 deg and ten halvings where 25.6 deg covers less than 20 mV of offset), two clocks a step in one paused and resumed transient with KLU and steps of up to 40 ps; PA from the eight trip angles | TBD_MISMATCH |
 | offsets | command | a dc sweep of the buffers and preamplifier along each channel's direction, and a trip search of the four comparators alone (from 1.68 kohm sources); each stage's share of every channel's offset at the pins | 8 s a sample, 20 samples |
-| decision | command | whole circuit; a trip search for each channel to 0.05 mV, alternating 10 mV steps for the clock-to-decision skew, then [+600 mV, trip - 1 mV, -600 mV, trip + 1 mV] eight times a channel, judged at the capture flip-flops; also the capture setup and hold windows | 14.4 min a corner |
-| model | command | whole circuit with the core's schematic: dc sweeps for each channel's gains, a trip search along each channel's direction for its offset, 10 mV steps for its delay, and the clk_out delay in one transient; an ac and .noise run with the comparators tracking for the input pole and the noise estimate; then the model in Icarus at 59.94 MHz (491 cycles in 4096 samples, 100 mV) and PA by code density | 1.2 min a corner |
+| decision | command | whole circuit, 128 clocks; trip searches of channels 0 with 2 and 1 with 3 in alternate clocks to 0.05 mV, 10 mV steps a pair at a time for the clock-to-decision skew, then [+600 mV, trip - 1 mV, -600 mV, trip + 1 mV] eight times a channel (channels 0 and 2 alternating), judged at the capture flip-flops; the capture setup and hold windows from the decisions taken 1 mV or more from the trip point | TBD_DECISION |
+| model | command | whole circuit with the extracted core: dc sweeps for each channel's gains, a trip search along each channel's direction for its offset, 10 mV steps for its decision delay and its sampling delay (latch clock's falling crossing), and the clk_out delay in one transient; an ac and .noise run with the comparators tracking for the input pole and the noise estimate; then the model in Icarus at 59.94 MHz (491 cycles in 4096 samples, 100 mV) and PA by code density | TBD_MODEL |
 | agreement | command | the model's parameters and the transistor phasor turn at 100 mV, both on the extracted core, and the model run on the same turn | 13 min, tt |
 | model_seeds | command | the model bench's parameters and the mismatch bench's eight trip angles in one transient of the same mismatch sample, and the model on a slow turn of 3600 clocks (0.1 deg a clock) | 2.6 min a sample, 3 samples |
 | logic | command, no corners | Icarus: tb/decoder_tb.sv (every valid word after every word, every bubble, reset from every state, a turning phasor from the model) and tb/reset_tb.sv (no unknown output at any clock edge after reset) | under 1 s |
 | flow | command, no corners | ngspice runs of the capture flip-flop at ss 125 C and ff -40 C for code's input delays against clk_out, the stock OpenROAD flow for sky130hd with slow and fast repair, and OpenSTA at each corner with a 5 % derate and the propagated clock | 1.1 min |
-| core_delay | command (core configuration) | the core alone, driven from 405 ohm at vdd - 0.3 V and loaded by converter input pairs; clock-edge-to-decision delay of each channel at 10 mV | under 0.5 min a corner |
+| core_delay | command (core configuration) | the core alone, driven from 405 ohm at vdd - 0.3 V and loaded by converter input pairs; the decisions made within a clock period of eight 10 mV steps, and each channel's clock-edge-to-decision delay | TBD_CORE |
 | headroom | command (outside CI) | operating point of the whole circuit with 600 mV on I and the clock static in each phase; vds - vdsat of every tail, signal pair and clock pair | seconds |
 | power | command (outside CI) | the blocks of the whole circuit on separate supplies during a 100 mV phasor, core blocks as schematics; mean power of each block | 1 min |
 | converter | deck (outside CI) | bias, clock buffer, four comparators (one deciding alternate 100 mV inputs), a data converter into a flip-flop's D pin, the clock converter into the delay line and four clock pins; each converter's rising and falling delay from its input's crossing, duty cycle, the sampling edge to D, clk_out after clk_p and each converter's supply power | 8 s a corner |
