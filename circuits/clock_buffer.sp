@@ -28,7 +28,9 @@ xr7 shift latchn vss sky130_fd_pr__res_high_po w=2.85 l=1.253
 * 16 um pair, wider adds drain capacitance to the latch clock lines
 xm4 latchp convn tail2 vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 xm5 latchn convp tail2 vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-* 1.4 mA tail, 28 times the diode, for the eight clock pairs and 30 fF of route a side
+* 1.4 mA tail, 28 times the diode, for the eight clock pairs and the route; sized for 30 fF a
+* side, while the drawn core's extraction puts 57 and 59 fF of wire on latchp and latchn, on
+* which the core's skew and decision rows are judged
 xm6 tail2 ibias vss vss sky130_fd_pr__nfet_01v8 w=336 l=0.5 nf=84 ad=48.72 as=49.88 pd=360.36 ps=368.94
 
 .ends clock_buffer

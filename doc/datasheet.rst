@@ -89,12 +89,12 @@ Operating conditions
 Results
 -------
 
-Every figure below comes from the sign-off run of commit 1475bcf (``bash .ci/run`` in a fresh
+Every figure below comes from the sign-off run of commit 5bd51c5 (``bash .ci/run`` in a fresh
 clone, whose ``signoff run`` of signoff/boophase.toml and signoff/core.toml both ended SIGNOFF
-PASS) unless its run column names another. Corners are tt (1.8 V, 27 C), ss_hot (ss, 1.62 V, 125 C, high resistors and
-capacitors), ss_cold (the same at -40 C) and ff_cold (ff, 1.98 V, -40 C, low resistors and
-capacitors). The view is the extracted core (the drawn core with its capacitance, the other
-blocks as schematics), the schematic, the model, or the routed decoder.
+PASS) unless its run column names another. Corners are tt (1.8 V, 27 C), ss_hot (ss, 1.62 V, 125
+C, high resistors and capacitors), ss_cold (the same at -40 C) and ff_cold (ff, 1.98 V, -40 C,
+low resistors and capacitors). The view is the extracted core (the drawn core with its
+capacitance, the other blocks as schematics), the schematic, the model, or the routed decoder.
 
 .. list-table::
    :header-rows: 1
@@ -129,7 +129,7 @@ blocks as schematics), the schematic, the model, or the routed decoder.
      - 0 deg
      - ss_hot, ss_cold, ff_cold
      - extracted core
-     - ``make range``
+     - ``make range``, commit db6052c
    * - PA at 100 mV (stretch)
      - 6 deg
      - 0 deg
@@ -142,21 +142,45 @@ blocks as schematics), the schematic, the model, or the routed decoder.
      - tt
      - schematic
      - sign-off
+   * - worst PA at 100 mV over 20 mismatch samples
+     - none
+     - 8.0 deg (1.5 to 8.0)
+     - tt
+     - extracted core
+     - ``make mismatch-extracted``, commit 0f0702d
+   * - worst PA at 30 mV over 20 mismatch samples, untrimmed
+     - 10 deg (input range)
+     - **28.8 deg, missed** (6.9 to 28.8; 13 of 20 samples above 10 deg)
+     - tt
+     - schematic
+     - ``make mismatch-range``, commit 0f0702d
+   * - worst PA at 600 mV over 20 mismatch samples
+     - 10 deg (input range)
+     - 2.5 deg (0.6 to 2.5)
+     - tt
+     - schematic
+     - ``make mismatch-range``, commit 0f0702d
    * - clock-edge-to-decision skew at 10 mV
      - 100 ps
-     - 13.3 ps (6.5 to 13.3)
+     - 12.4 ps (6.5 to 12.4)
      - all four
      - extracted core
      - sign-off
-   * - wrong decisions at 1 mV after full-scale opposite decisions, 500 MS/s
+   * - wrong decisions at 1 mV after full-scale opposite decisions, 500 MS/s, noiseless
      - 0
      - 0
      - ss_hot, ss_cold
      - extracted core
      - sign-off
+   * - probability that a 1 mV decision is wrong, with the model's noise estimate
+     - none
+     - 3.9 to 6.6 % (ss_hot), 1.3 to 1.5 % (ss_cold)
+     - ss_hot, ss_cold
+     - model parameters from the extracted core
+     - sign-off
    * - PA by code density at 59.94 MHz, 100 mV
      - 10 deg
-     - 0.44 deg (0.18 to 0.44)
+     - 0.79 deg (0.26 to 0.79)
      - all four
      - model
      - sign-off
@@ -168,25 +192,25 @@ blocks as schematics), the schematic, the model, or the routed decoder.
      - sign-off
    * - model against the trip angles of the same mismatch sample, three samples
      - 3 deg
-     - 1.0 deg (0.1 to 1.0)
+     - 1.0 deg (0 to 1.0)
      - tt
      - model and schematic
      - sign-off
    * - supply power during the phasor turn at 100 mV
      - 30 mW
-     - 28.76 mW
+     - 28.79 mW
      - tt
      - extracted core
      - sign-off
    * - supply power during the phasor turn at 100 mV
      - none
-     - 24.6, 23.8, 33.3 mW
+     - 24.76, 23.86, 33.39 mW
      - ss_hot, ss_cold, ff_cold
      - extracted core
      - sign-off
    * - capture setup and hold windows
      - 0.5 ns each (plan)
-     - 0.617 ns and 0.645 ns
+     - 1.000 ns and 0.603 ns
      - all four
      - extracted core
      - sign-off
@@ -214,17 +238,28 @@ blocks as schematics), the schematic, the model, or the routed decoder.
      -
      - drawn core
      - sign-off (core)
-   * - core skew at 10 mV with ideal drive
-     - 100 ps
-     - 11.3 ps
+   * - core with ideal drive: decisions made on eight 10 mV steps, and skew
+     - 8 of 8; 100 ps
+     - 8 of 8; 10.0 ps (5.0 to 10.0)
      - all four
      - extracted core
      - sign-off (core)
 
 A PA of 0 deg means that every sector held exactly 25 of the 200 clocks of the phasor turn, which
 resolves each edge to 0.9 deg. The offset sigma of each channel at the pins over the 20 mismatch
-samples is 3.90, 5.90, 3.11 and 2.78 mV (schematic, tt), against a design budget of 3.8 mV a
-channel; channel 1 is over it, and the mismatch PA that the budget serves is met with margin.
+samples is 3.90, 5.89, 3.11 and 2.78 mV (schematic, tt), against a design budget of 3.8 mV a
+channel; channel 1 is over it.
+
+**Untrimmed, boophase misses its 10 deg at 30 mV on most dice.** Each channel's offset moves its
+crossings by about offset / amplitude, so at 30 mV the 2.8 to 5.9 mV of offset sigma at the pins
+is worth 5 to 11 deg a sigma; only the offset trim of the plan, which is not built, closes it. At
+100 mV and above the untrimmed converter holds 10 deg on every sample run.
+
+The 1 mV decision row holds in noiseless transients. With noise, a decision 1 mV from the trip
+point is wrong with probability Phi(-1 mV / sigma), where sigma is the model bench's noise
+estimate at the comparator input referred to the pins through the channel's gain along its own
+direction: 0.57, 0.66, 0.57 and 0.67 mV rms for channels 0 to 3 at ss_hot (3.9, 6.5, 4.1 and 6.6 %)
+and 0.45, 0.46, 0.45 and 0.46 mV at ss_cold (1.3, 1.5, 1.4 and 1.5 %).
 
 Code table
 ----------
@@ -313,23 +348,27 @@ sampling edge, near the next one.
      - ff_cold
      - source
    * - rising clk_p to rising clk_out
-     - 0.535 ns
-     - 0.783 ns
-     - 0.726 ns
-     - 0.374 ns
-     - model bench (schematic core)
+     - 0.569 ns
+     - 0.821 ns
+     - 0.763 ns
+     - 0.401 ns
+     - model bench (extracted core)
    * - capture setup window (last data edge to clk_out)
-     - 0.617 ns
-     - 0.704 ns
-     - 1.065 ns
-     - 0.663 ns
+     - 1.126 ns
+     - 1.326 ns
+     - 1.296 ns
+     - 1.000 ns
      - decision bench (extracted core)
    * - capture hold window (clk_out to next data edge)
-     - 0.801 ns
-     - 0.645 ns
-     - 0.656 ns
-     - 0.873 ns
+     - 0.748 ns
+     - 0.603 ns
+     - 0.616 ns
+     - 0.833 ns
      - decision bench (extracted core)
+
+The capture windows count only the data edges of decisions taken 1 mV or more from a channel's
+trip point; a channel nearer its trip point decides later, and its edge may fall past clk_out
+(design notes).
 
 .. list-table::
    :header-rows: 1
@@ -355,10 +394,11 @@ register on clk_out with 0.4 ns of setup and 10 fF of load.
 Power
 -----
 
-The power bench (``make datasheet-runs``) puts each block on its own supply during a 100 mV phasor
-at tt, with the core's blocks as schematics. Its total, 28.74 mW, agrees with the sign-off
-phasor's 28.76 mW on the extracted core in the sign-off run. The current-mode blocks draw a constant current, so the
-power hardly moves with the input (28.76 to 28.81 mW from 30 to 600 mV).
+The power bench (``make datasheet-runs`` on commit 5bd51c5) puts each block on its own supply
+during a 100 mV phasor at tt, with the core's blocks as schematics. Its total, 28.77 mW, agrees
+with the sign-off phasor's 28.79 mW on the extracted core in the sign-off run of the same commit.
+The current-mode blocks draw a constant current, so the power hardly moves with the input (28.79
+to 28.85 mW from 30 to 600 mV in the same datasheet runs).
 
 .. list-table::
    :header-rows: 1
@@ -366,7 +406,7 @@ power hardly moves with the input (28.76 to 28.81 mW from 30 to 600 mV).
    * - block
      - power at tt (mW)
    * - bias, with iref
-     - 1.57
+     - 1.58
    * - input buffers (two)
      - 5.55
    * - preamplifier (eight unit pairs, four gain stages)
@@ -376,24 +416,23 @@ power hardly moves with the input (28.76 to 28.81 mW from 30 to 600 mV).
    * - clock buffer
      - 3.65
    * - converters (five)
-     - 2.35
+     - 2.37
    * - clock delay line
      - 0.14
    * - capture flip-flops (four)
-     - 0.10
+     - 0.09
    * - total
-     - 28.74
+     - 28.77
 
-The phasor power at the other corners is 24.6 mW (ss_hot), 23.8 mW (ss_cold) and 33.3 mW
+The phasor power at the other corners is 24.76 mW (ss_hot), 23.86 mW (ss_cold) and 33.39 mW
 (ff_cold, 1.98 V), where no limit applies. The decoder's power is not included.
 
 Curves
 ------
 
-The curves are drawn by doc/plots.py (``make plots``) from the sign-off run and the datasheet runs
-of commit db6052c, and their numbers are in doc/curves.csv, which the same script writes. The power
-bench's load text had been moved into boophase/bench.py before it ran, which leaves its deck
-unchanged.
+The curves are drawn by doc/plots.py (``make plots COMMIT=5bd51c5``) from the sign-off run and the
+datasheet runs of commit 5bd51c5, and their numbers are in doc/curves.csv, which the same script
+writes.
 
 .. image:: pa_amplitude.png
 
@@ -403,8 +442,8 @@ tt. Every sector held 25 of the 200 clocks at all six amplitudes.
 .. image:: pa_frequency.png
 
 Phase accuracy against input frequency: the model by code density over 4096 samples with the tt
-parameters of the sign-off run (its input pole is fitted at 59.94 MHz), and the transistors'
-phasor turn at 2.5 MHz, the only transistor point.
+parameters of the sign-off run, taken from the extracted core (its input pole is fitted at 59.94
+MHz), and the transistors' phasor turn at 2.5 MHz, the only transistor point.
 
 .. image:: code_density.png
 
@@ -424,17 +463,18 @@ Real-number model
 
 model/boophase_model.sv is a SystemVerilog model with real-valued channels, for records too long
 for the transistors. For an input tone of amplitude A and frequency f, channel k decides at the
-falling clock edge t_n, at its own delay d_k after the edge, on
+falling clock edge t_n, sampled at its latch clock's fall a_k after the edge, on
 
 ::
 
    x_k = g_k A (w_ik cos(2 pi f t + phi - lag_k) + w_qk sin(2 pi f t + phi - lag_k)) + o_k + n_k,
-   t = t_n + d_k,   g_k = 1 / sqrt(1 + (2 pi f tau_k)^2),   lag_k = atan(2 pi f tau_k)
+   t = t_n + a_k,   g_k = 1 / sqrt(1 + (2 pi f tau_k)^2),   lag_k = atan(2 pi f tau_k)
 
 where w_ik and w_qk are the gains from the I and Q pins to the comparator input, o_k its offset,
 tau_k the channel's input pole and n_k Gaussian noise of sigma s_k with a fixed seed a channel.
-The decision is held until the next one, captured on the rising edge of clk_out (clk delayed by
-the measured converter and delay-line time) and decoded by rtl/decoder.sv itself.
+The decision appears at the decision delay d_k after the edge, is held until the next one,
+captured on the rising edge of clk_out (clk delayed by the measured converter and delay-line time)
+and decoded by rtl/decoder.sv itself.
 
 Every parameter comes from transistor benches of the blocks at the corner being judged
 (benches/model.py):
@@ -451,6 +491,10 @@ Every parameter comes from transistor benches of the blocks at the corner being 
      - the channel's trip point along its own direction at the pins, by successive approximation
        to 0.05 mV in a transient of the whole circuit, so the comparator's own offset is in it;
        o_k = -(w_k . u_k) trip_k
+   * - a_k
+     - falling crossing of the latch clock (latchp - latchn) after the falling crossing of clk_p -
+       clk_n, in the 10 mV steps of the same transient. The extraction holds no resistance, so
+       the four comparators share one latch clock net and a_k is the same for every channel
    * - d_k
      - clock-edge-to-decision delay of the channel at 10 mV of overdrive either side of its trip
        point, in the same transient
@@ -465,8 +509,8 @@ Every parameter comes from transistor benches of the blocks at the corner being 
    * - clk_out delay
      - rising edge of clk_p to rising edge of clk_out in the same transient
 
-At tt the model bench of the sign-off run gave these parameters (core as schematic). The noise is
-the rms value at the comparator input, 0.58 mV at the pins for channel 0.
+At tt the model bench of the sign-off run of commit 5bd51c5 gave these parameters, on the extracted
+core. The noise is the rms value at the comparator input, 0.50 mV at the pins for channel 0.
 
 .. list-table::
    :header-rows: 1
@@ -476,39 +520,46 @@ the rms value at the comparator input, 0.58 mV at the pins for channel 0.
      - w_q
      - o (mV)
      - s (mV rms)
+     - a (ps)
      - d (ps)
      - tau (ps)
    * - 0 (I)
      - 3.453
      - 0.000
      - 0.086
-     - 1.99
-     - 123.4
-     - 72.4
+     - 1.71
+     - 95.5
+     - 187.8
+     - 174.5
    * - 1 (I+Q)
      - 1.848
      - 1.848
-     - 0.065
-     - 1.70
-     - 128.8
-     - 72.4
+     - 0.196
+     - 1.47
+     - 95.5
+     - 196.0
+     - 168.0
    * - 2 (Q)
      - 0.000
      - 3.453
-     - 0.086
-     - 1.99
-     - 123.5
-     - 72.4
+     - 0.259
+     - 1.73
+     - 95.5
+     - 187.9
+     - 163.4
    * - 3 (Q-I)
      - -1.848
      - 1.848
-     - 0.065
-     - 1.70
-     - 128.8
-     - 72.4
+     - 0.196
+     - 1.47
+     - 95.5
+     - 196.0
+     - 164.5
 
-On the extracted core (agreement bench, tt) the delays are 204 to 213 ps and the input poles 162
-to 176 ps, and the model's PA on the transistors' phasor turn equals theirs (0 deg).
+The sampling delay a_k is 115.0, 104.2 and 77.6 ps at ss_hot, ss_cold and ff_cold, and the
+decision delays 235 to 245, 199 to 204 and 148 to 154 ps. The agreement bench of the same run
+took these parameters and the transistors' phasor turn at 100 mV, both on the extracted core, and
+the model's PA on that turn equals theirs (0 deg).
 
 What is not verified
 --------------------
@@ -517,17 +568,28 @@ What is not verified
   are schematics with estimated wire loads, and the decoder's routed layout is not merged with the
   core. The flow's own LVS is not run, because it fails as installed; the router's checks stand.
 - The extraction holds capacitance only: wire resistance and supply drop are not simulated. The
-  static drop on the core's rails is a hand estimate from the drawn widths.
-- The mismatch samples in the sign-off run use the core's schematic; on the extracted core they
-  were last run on an older circuit (7.3 deg worst, commit afda597).
-- Transistor noise is absent from every transient. The model's noise is an estimate from .noise
-  of the tracking comparator, and clock jitter is not modelled.
+  static drop on the core's rails is a hand estimate from the drawn widths (``python3
+  layout/rails.py``: the two tails of a channel differ by 19 uV at most, the two loads of a pair by
+  0.39 mV).
+- The mismatch samples in the sign-off run use the core's schematic. On the extracted core they
+  were run outside CI with ``make mismatch-extracted`` on commit 0f0702d (1.5 to 8.0 deg over the
+  20 samples at 100 mV).
+- Untrimmed, the converter misses 10 deg at 30 mV on most dice: ``make mismatch-range`` on commit
+  0f0702d (tt, core schematic) gave 6.9 to 28.8 deg over the 20 samples, 13 of them above 10 deg.
+  The offset trim that is to close it is not built. At 600 mV the same run gave 0.6 to 2.5 deg.
+  Mismatch was run at tt only.
+- Transistor noise is absent from every transient, so the 1 mV decision row holds for a
+  noiseless circuit only; with the model's noise estimate a 1 mV decision is wrong at the rate
+  given under Results. The model's noise is an estimate from .noise of the tracking comparator,
+  and clock jitter is not modelled.
 - The transistors are judged on the 2.5 MHz phasor turn only. PA at 59.94 MHz and above comes
   from the model, whose input pole is fitted at 59.94 MHz.
 - The crossings of supply, temperature, process and passives outside the four locked corners were
   run with ``make crossings``; ss at 1.98 V and 125 C was not run, and the capture setup window
-  there is computed at about 0.56 ns.
+  there is computed at about 0.56 ns. Its phasor and decision runs, and the slow and fast corners
+  of ``make range``, were made on earlier commits and not repeated on the present core's rails,
+  shields and clock-buffer placement or on the wider converter tail.
 - The decoder runs as RTL under d_cosim in the whole-circuit benches, with bridge delays taken
   from the cell library's typical corner; its gate-level netlist is not simulated.
-- The plan's offset budget of 3.8 mV a channel is missed by channel 1 (5.90 mV) and by channel 0
+- The plan's offset budget of 3.8 mV a channel is missed by channel 1 (5.89 mV) and by channel 0
   (3.90 mV).

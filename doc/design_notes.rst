@@ -378,9 +378,11 @@ Steps of 50 and 100 ps took 8.7 and 8.6 minutes in the two-clock version, so the
 longer the cost past 40 ps. The alternate searches moved the trip points at tt by up to 0.15 mV
 from the two-clock searches (-0.075, -0.075, +0.025 and -0.125 mV against +0.025, -0.225, +0.025
 and -0.275 mV), because each decision now follows one taken on the other pair's input; the
-comparator remembers its last decision at about the 0.1 mV level. The plan's 4 CPU minutes a
-corner is not reached: 128 clocks of the whole circuit with the extracted core cost about 2.5 s
-a clock, and the sequences that the specification's 1 mV row asks for are 97 of them.
+comparator remembers its last decision at about the 0.1 mV level. The times above were taken
+in scratch runs beside other work on the machine, and the final bench gave 5.5 to 6.5 CPU minutes
+a corner there with its four corners run at once, over the plan's 4. In the fresh-clone CI run of commit
+5bd51c5, with no other work on the machine, the four decision runs took 2.9 to 3.5 minutes each
+as single-thread runs beside the rest of the sign-off, within the plan's 4 CPU minutes a corner.
 
 Capture windows set by channels at their trip point
 ---------------------------------------------------

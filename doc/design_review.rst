@@ -264,13 +264,15 @@ covering part is not built yet.
      - serious
      - The decision bench takes 128 clocks in place of 231 (searches of two channel pairs in
        alternate clocks, channels 0 and 2 alternating in their sequences), with the KLU solver
-       and 40 ps steps: about 5.5 to 6.5 CPU minutes a corner (design notes), over the plan's 4
-       (signoff/pending). The CI run of commit 8e65e64 still took 206 CPU minutes, so the
+       and 40 ps steps: 5.5 to 6.5 CPU minutes a corner in scratch runs beside other work, 2.9
+       to 3.5 in the CI run of commit 5bd51c5, within the plan's 4 (design notes). The CI run of commit 8e65e64 still took 206 CPU minutes, so the
        mismatch bench now uses KLU and the mismatch and phasor benches 40 ps steps (design
        notes). Every bench's time-out is at least three times its time in the CI run, and
        q_minus_i_sign reruns the core's delay bench alone in place of the whole-circuit phasor
        (N9).
-     - the CPU table in README.md, from ``bash .ci/run`` in a fresh clone of the final commit
+     - the CPU table in README.md: ``bash .ci/run`` in a fresh clone of commit 5bd51c5 took 78
+       CPU minutes and 14.5 minutes of wall time on 8 cores, the decision runs 2.9 to 3.5 minutes
+       a corner
    * - N2
      - The core's vdd was strapped at its left edge only and vss at its right only, on 1.6 um met1
        carrying 4.2 mA: about 35 mV from end to end, which changes the weights of the combined
@@ -290,13 +292,16 @@ covering part is not built yet.
        deg covers less than 20 mV of offset. ``make mismatch-range`` runs the 20 samples at 30 mV
        and 600 mV; the untrimmed converter misses 10 deg at 30 mV on most dice, which the offset
        trim is to close.
-     - ``make mismatch-range`` (recorded in README.md and the datasheet); the trimmed row is open
+     - ``make mismatch-range`` on commit 0f0702d: 6.9 to 28.8 deg at 30 mV (13 of 20 above 10
+       deg), 0.6 to 2.5 deg at 600 mV (README.md, datasheet, signoff/pending); the trimmed row is
+       open
    * - N4
      - The model's noise estimate (0.58 to 0.65 mV rms at the pins) makes a 1 mV decision wrong
        about 5 % of the time, while decision_1mv holds only in noiseless transients.
      - medium
-     - The datasheet gives that rate beside the row.
-     - the model bench's noise parameter at ss_hot and ss_cold
+     - The datasheet gives that rate beside the row: with the extracted core's parameters, 3.9 to
+       6.6 % at ss_hot and 1.3 to 1.5 % at ss_cold, channel by channel.
+     - the model bench's noise parameter at ss_hot and ss_cold (CI run of commit 5bd51c5)
    * - N5
      - The model bench took its parameters from the schematic core (input pole 72 ps) while the
        drawn core's pole is 162 to 176 ps and its delays 204 to 213 ps, and it sampled each
@@ -304,7 +309,8 @@ covering part is not built yet.
      - medium
      - The model bench takes its parameters from the extracted core, and each channel samples at
        its latch clock's falling edge.
-     - pa_59m94_model at every corner and the PA against frequency curve of the datasheet
+     - pa_59m94_model at every corner (0.26 to 0.79 deg, CI run of commit 5bd51c5) and the PA
+       against frequency curve of the datasheet
    * - N6
      - Comments and records that the netlists contradict: the comparator's cross pair and master
        tail, the clock buffer's first tail, the converter's tail and pair headroom, stale sum-node
@@ -329,7 +335,8 @@ covering part is not built yet.
        since benches/extracted.toml did not list the core's blocks.
      - medium
      - The configuration lists them.
-     - ``make mismatch-extracted`` on the final commit (README.md)
+     - ``make mismatch-extracted`` on commit 0f0702d: 1.5 to 8.0 deg over the 20 samples, 49 CPU
+       minutes (README.md)
    * - N9
      - In the CI run of commit 8e65e64 the core's planted fault q_minus_i_sign (channel 3 wired
        as Q+I) was not counted: with no input along its direction channel 3 never decided, the

@@ -36,73 +36,85 @@ reference manual of the IP.
 
 ## Results
 
-The figures below are from `bash .ci/run` on commit 1475bcf in a fresh clone with shared beside it
-(`signoff run signoff/boophase.toml` and `signoff run signoff/core.toml`, their spec/table.md, rows
-in the specification's words), made on 2026-12-23. Both ended SIGNOFF PASS. The sign-off run of
-commit db6052c, before the clock delay line's slow stages were shortened, gave the same figures
-but for the capture windows, the clk_out delay and the power in its last digit. The core
-(preamplifier, four comparators and clock buffer) is drawn by layout/core.py and simulated as
-Magic's extraction with capacitance; the blocks outside it (bias, input buffers, converters, clock
-delay line, capture flip-flops) are never drawn and stay schematic. signoff's table therefore marks
-every transistor row "on the schematic", and its note names those blocks as the ones simulated
-from SPICE. The view column below says what each figure really comes from. doc/datasheet.rst gives
-the same results with the timing and power.
+The figures below are from `bash .ci/run` on commit 5bd51c5 in a fresh clone with shared beside it
+(`signoff run signoff/boophase.toml` and `signoff run signoff/core.toml`, their spec/table.md and
+spec/values.csv, rows in the specification's words), made on 2026-12-23. Both ended SIGNOFF PASS.
+The core (preamplifier, four comparators and clock buffer) is drawn by layout/core.py and simulated
+as Magic's extraction with capacitance; the blocks outside it (bias, input buffers, converters,
+clock delay line, capture flip-flops) are not drawn yet and stay schematic. signoff's table
+therefore marks every transistor row "on the schematic", and its note names those blocks as the
+ones simulated from SPICE. The view column below says what each figure really comes from.
+doc/datasheet.rst gives the same results with the timing and power.
 
-| row | limit | worst | where | range | view |
-|---|---|---|---|---|---|
-| code errors over one phasor turn at 100 mV, typical | at most 0 | 0 | tt | | extracted core, decoder RTL |
-| code errors over one phasor turn at 100 mV, every corner | at most 0 | 0 | every corner | 0 to 0 | extracted core, decoder RTL |
-| phase accuracy at 100 mV, every corner | at most 10 deg | 0 deg | every corner | 0 to 0 | extracted core |
-| phase accuracy at 30 mV, typical | at most 10 deg | 0 deg | tt | | extracted core |
-| phase accuracy at 600 mV, typical | at most 10 deg | 0 deg | tt | | extracted core |
-| phase accuracy at 100 mV, typical (stretch) | at most 6 deg | 0 deg | tt | | extracted core |
-| supply power during the phasor turn at 100 mV, typical | at most 30 mW | 28.76 mW | tt | | extracted core |
-| worst phase accuracy at 100 mV over 20 mismatch samples, typical | at most 14 deg | 8.2 deg | sample 13 | 2.2 to 8.2 | schematic core |
-| the same against 10 deg (project's own stretch row) | at most 10 deg | 8.2 deg | sample 13 | 2.2 to 8.2 | schematic core |
-| clock-edge-to-decision skew at 10 mV, every corner | at most 100 ps | 13.3 ps | ss_hot | 6.5 to 13.3 | extracted core |
-| wrong decisions at 1 mV after full-scale opposite decisions, slow | at most 0 | 0 | ss_hot, ss_cold | 0 to 0 | extracted core |
-| phase accuracy at 59.94 MHz by code density, every corner | at most 10 deg | 0.44 deg | ff_cold | 0.18 to 0.44 | model, parameters from the schematic blocks |
-| model against transistors on phase accuracy at 100 mV, typical | at most 3 deg | 0 deg | tt | | model and transistors, both from the extracted core |
-| model against the trip angles of the same mismatch sample, three samples (project's own row) | at most 3 deg | 1.0 deg | sample 2 | 0.1 to 1.0 | model and schematic core |
-| failures of the self-checking decoder bench | at most 0 | 0 | | | RTL |
-| unknown decoder outputs after reset | at most 0 | 0 | | | RTL |
-| worst setup slack of the routed decoder, slow and fast corners | at least 0 ns | 0.175 ns | slow | | routed decoder |
-| worst hold slack of the routed decoder, slow and fast corners | at least 0 ns | 0.056 ns | fast | | routed decoder |
-| routing violations of the decoder | at most 0 | 0 | | | routed decoder |
-| capture setup window (project's own row, plan margin) | at least 0.5 ns | 0.617 ns | tt | 0.617 to 1.065 | extracted core |
-| capture hold window (project's own row, plan margin) | at least 0.5 ns | 0.645 ns | ss_hot | 0.645 to 0.873 | extracted core |
-| slope of each combined channel at its crossing, 600 mV over 100 mV (project's own stretch row) | at least 0.4 | 0.418 | ff_cold | 0.418 to 0.715 | schematic blocks |
-| input-referred offset sigma at the pins, channels 0 to 3 (project's own stretch rows, plan budget) | at most 3.8 mV | 5.90 mV | channel 1 | 2.78, 3.11, 3.90 | schematic blocks |
-| core alone: clock-edge-to-decision skew at 10 mV (core configuration) | at most 100 ps | 11.3 ps | ss_hot | 5.5 to 11.3 | extracted core |
+| row | limit | worst | where | range | view | run |
+|---|---|---|---|---|---|---|
+| code errors over one phasor turn at 100 mV, typical | at most 0 | 0 | tt | | extracted core, decoder RTL | CI, 5bd51c5 |
+| code errors over one phasor turn at 100 mV, every corner | at most 0 | 0 | every corner | 0 to 0 | extracted core, decoder RTL | CI, 5bd51c5 |
+| phase accuracy at 100 mV, every corner | at most 10 deg | 0 deg | every corner | 0 to 0 | extracted core | CI, 5bd51c5 |
+| phase accuracy at 30 mV, typical | at most 10 deg | 0 deg | tt | | extracted core | CI, 5bd51c5 |
+| phase accuracy at 600 mV, typical | at most 10 deg | 0 deg | tt | | extracted core | CI, 5bd51c5 |
+| phase accuracy at 100 mV, typical (stretch) | at most 6 deg | 0 deg | tt | | extracted core | CI, 5bd51c5 |
+| supply power during the phasor turn at 100 mV, typical | at most 30 mW | 28.79 mW | tt | | extracted core | CI, 5bd51c5 |
+| worst phase accuracy at 100 mV over 20 mismatch samples, typical | at most 14 deg | 8.2 deg | sample 13 | 2.2 to 8.2 | schematic core | CI, 5bd51c5 |
+| the same against 10 deg (project's own stretch row) | at most 10 deg | 8.2 deg | sample 13 | 2.2 to 8.2 | schematic core | CI, 5bd51c5 |
+| the same on the extracted core (outside CI) | none | 8.0 deg | sample 18 | 1.5 to 8.0 | extracted core | `make mismatch-extracted`, 0f0702d |
+| worst phase accuracy at 30 mV over the 20 mismatch samples, untrimmed (outside CI) | 10 deg (input range) | 28.8 deg, missed | sample 13 | 6.9 to 28.8, 13 of 20 above 10 | schematic core | `make mismatch-range`, 0f0702d |
+| worst phase accuracy at 600 mV over the 20 mismatch samples (outside CI) | 10 deg (input range) | 2.5 deg | | 0.6 to 2.5 | schematic core | `make mismatch-range`, 0f0702d |
+| clock-edge-to-decision skew at 10 mV, every corner | at most 100 ps | 12.4 ps | ss_hot | 6.5 to 12.4 | extracted core | CI, 5bd51c5 |
+| wrong decisions at 1 mV after full-scale opposite decisions, slow | at most 0 | 0 | ss_hot, ss_cold | 0 to 0 | extracted core, noiseless | CI, 5bd51c5 |
+| phase accuracy at 59.94 MHz by code density, every corner | at most 10 deg | 0.79 deg | ss_hot | 0.26 to 0.79 | model, parameters from the extracted core | CI, 5bd51c5 |
+| model against transistors on phase accuracy at 100 mV, typical | at most 3 deg | 0 deg | tt | | model and transistors, both from the extracted core | CI, 5bd51c5 |
+| model against the trip angles of the same mismatch sample, three samples (project's own row) | at most 3 deg | 1.0 deg | sample 2 | 0 to 1.0 | model and schematic core | CI, 5bd51c5 |
+| failures of the self-checking decoder bench | at most 0 | 0 | | | RTL | CI, 5bd51c5 |
+| unknown decoder outputs after reset | at most 0 | 0 | | | RTL | CI, 5bd51c5 |
+| worst setup slack of the routed decoder, slow and fast corners | at least 0 ns | 0.175 ns | slow | | routed decoder | CI, 5bd51c5 |
+| worst hold slack of the routed decoder, slow and fast corners | at least 0 ns | 0.056 ns | fast | | routed decoder | CI, 5bd51c5 |
+| routing violations of the decoder | at most 0 | 0 | | | routed decoder | CI, 5bd51c5 |
+| capture setup window (project's own row, plan margin) | at least 0.5 ns | 1.000 ns | ff_cold | 1.000 to 1.326 | extracted core | CI, 5bd51c5 |
+| capture hold window (project's own row, plan margin) | at least 0.5 ns | 0.603 ns | ss_hot | 0.603 to 0.833 | extracted core | CI, 5bd51c5 |
+| slope of each combined channel at its crossing, 600 mV over 100 mV (project's own stretch row) | at least 0.4 | 0.418 | ff_cold | 0.418 to 0.715 | schematic blocks | CI, 5bd51c5 |
+| input-referred offset sigma at the pins, channels 0 to 3 (project's own stretch rows, plan budget) | at most 3.8 mV | 5.89 mV, missed | channel 1 | 2.78, 3.11, 3.90 | schematic blocks | CI, 5bd51c5 |
+| core alone: decisions made within a clock period of eight 10 mV steps (core configuration) | at least 8 | 8 | every corner | 8 to 8 | extracted core | CI, 5bd51c5 |
+| core alone: clock-edge-to-decision skew at 10 mV (core configuration) | at most 100 ps | 10.0 ps | ss_hot | 5.0 to 10.0 | extracted core | CI, 5bd51c5 |
 
 A phase accuracy of 0 deg means that every sector held exactly 25 of the 200 clocks; the phasor
 turn resolves each edge to 0.9 deg. The core passed the kit's KLayout DRC deck and Magic's full
 rules with no error, and netgen matched it and each of its three blocks to their schematics. In the
-same run the phasor power was 23.8 mW at ss_cold, 24.6 mW at ss_hot and 33.3 mW at ff_cold (1.98 V),
-where no limit applies. The three planted faults of boophase were caught: the -I pair of the Q-I
-channel wired to +I in schematic and layout (function_typical), two code bits exchanged in the
-decoder (logic_bench), and both degeneration resistors of one unit pair drawn 0.753 um long in
-place of 7.53 um (pa_59m94_model, through the weights that the model takes). The core's fault, the
-comparator inputs exchanged in layout/core.py, was caught by its LVS.
+same run the phasor power was 24.76 mW at ss_hot, 23.86 mW at ss_cold and 33.39 mW at ff_cold
+(1.98 V), where no limit applies.
 
-The offset rows of channels 0 and 1 are the one item still open (signoff/pending, with the
-attempts in doc/design_notes.rst). They are stretch rows of the plan's budget and gate nothing;
-the worst PA over the mismatch samples that they serve is within the 10 deg margin row.
+The wrong-decision row is judged in noiseless transients. With the model bench's noise estimate
+of the same run (the tracking comparator's .noise referred to the pins through each channel's
+gain along its direction: 0.57 to 0.67 mV rms at ss_hot, 0.45 to 0.46 mV at ss_cold), a decision
+1 mV from the trip point is wrong with probability 3.9 to 6.6 % at ss_hot and 1.3 to 1.5 % at
+ss_cold, channel by channel (Phi(-1 mV / sigma)).
+
+The planted faults were all caught in the same run. boophase: two code bits exchanged in the
+decoder (logic_bench), and both degeneration resistors of one unit pair drawn and netlisted 0.753
+um long in place of 7.53 um (pa_59m94_model, through the weights that the model takes from the
+extracted core). The core: the comparator inputs exchanged in layout/core.py (lvs), and the -I
+pair of the Q-I channel wired to +I in schematic and layout alike (core_decisions: channel 3,
+then Q+I, makes neither of its two decisions on steps along its own direction).
+
+Open items (signoff/pending, printed by CI): the offset rows of channels 0 and 1, stretch rows of
+the plan's budget that gate nothing, with the attempts in doc/design_notes.rst; and the mismatch
+at 30 mV, which the untrimmed converter misses on 13 of the 20 samples (the offset trim of the plan
+is to close it and is not built).
 
 Outside CI, on the commits named:
 
 | check | command | result |
 |---|---|---|
+| the 20 mismatch samples at 30 mV and 600 mV, tt, core schematic, commit 0f0702d | `make mismatch-range` | 30 mV: 6.9 to 28.8 deg, 13 of 20 samples above 10 deg (10 above 14), so the command ends with misses and exits 1; 600 mV: 0.6 to 2.5 deg; 15 CPU minutes |
+| the 20 mismatch samples at 100 mV on the extracted core, tt, commit 0f0702d | `make mismatch-extracted` | 1.5 to 8.0 deg, 20 of 20 within 10 deg; 49 CPU minutes |
 | phasor at 30 mV and 600 mV at ss_hot, ss_cold and ff_cold, extracted core, commit db6052c | `make range` | 0 code errors, 0 decoder differences and 0 deg of phase accuracy in all six runs; 23.8 to 33.4 mW (the power row binds at tt only, but `signoff sim` judges it at every corner asked for, so the command ends with a miss at ff_cold and exits 1) |
 | the crossings of the ranges (ss -40 C and ff 125 C at 1.62 V with typical passives, ss -40 C with low and ff 125 C with high passives), schematic core | `make crossings` | phasor at 100 mV (commit e22b45a): 0 code errors and 0 deg at all four; decision (commit e164fff): 0 wrong decisions, skew 5.2 to 8.6 ps, capture windows of 0.801 ns or more before and 0.561 ns or more after clk_out; the headroom table is in doc/crossings.rst |
 | delays and duty cycle of a data converter and the clock converter at the eight corners of benches/crossings.toml, commit cb56ffc | `make converter` | from the input's crossing, 100 to 184 ps rising and 179 to 249 ps falling for the data converter and 107 to 192 ps and 177 to 248 ps for the clock converter (205, 223, 215 and 212 ps at ss_hot), clock duty cycle 49.9 to 53.5 % |
-| the phasor at six amplitudes and the power of each block at tt, commit db6052c | `make datasheet-runs` | the curves and the power table of doc/datasheet.rst |
+| the phasor at six amplitudes and the power of each block at tt, commit 5bd51c5 | `make datasheet-runs` | 0 code errors and 0 deg at 30, 50, 100, 200, 400 and 600 mV, 28.79 to 28.85 mW; block powers summing to 28.77 mW; the curves and the power table of doc/datasheet.rst; 30 CPU minutes |
 
-The mismatch samples were simulated on the extracted core once, in the sign-off run of commit
-afda597 (comparator input pair then 32/0.3 um, gain stages at 0.3 mA, the input buffer before its
-tails were widened), and gave a worst PA of 7.3 deg over the 20 samples. They take about 10 CPU
-minutes a sample there, so CI runs them on the core's schematic; `make mismatch-extracted` runs
-them extracted. It was not run on commits db6052c or 1475bcf.
+The runs of `make range` and the phasor and decision runs of `make crossings` were made on earlier
+commits and were not repeated on the rails, shields and clock-buffer placement of the present core
+or on the wider converter tail; the headroom table of `make crossings` was run on the wider tail.
 
 ![The drawn core](doc/core_layout.png)
 
@@ -134,8 +146,8 @@ environment, and compiles the decoder for the whole-circuit runs (build/cosim/de
 `make agreement` run the other benches at one corner (`CORNER=ss_hot` and so on), `make logic` and
 `make flow` the decoder's testbenches and its flow, and `make signoff` runs the whole sign-off of one
 configuration (`CONFIG=signoff/core.toml` for the core). `make range`, `make crossings`,
-`make converter`, `make mismatch-extracted` and `make datasheet-runs` run the recorded checks that
-stay outside CI, and `make plots COMMIT=...` draws the datasheet's curves from them (it installs
+`make converter`, `make mismatch-range`, `make mismatch-extracted` and `make datasheet-runs` run the
+recorded checks that stay outside CI, and `make plots COMMIT=...` draws the datasheet's curves from them (it installs
 matplotlib into the virtual environment). `bash .ci/run` installs the system packages, runs the
 tests, draws the core and then runs `signoff run` on every configuration in signoff/.
 
@@ -150,17 +162,17 @@ everything that failed is on the list of open items, signoff/pending, which CI p
 
 | bench | form | what it does | CPU time |
 |---|---|---|---|
-| phasor | deck with a post step | whole circuit with the decoder under d_cosim (Icarus), I and Q at 2.5 MHz, 10 warm-up and 200 counted clocks from a 0.9 deg start phase; code errors (with every difference between phase and bubble and the decoding of the code one clock earlier), sector widths, PA and supply power from the transient, KLU and steps of up to 40 ps | TBD_PHASOR |
-| slope | deck with a post step | buffers and preamplifier swept in phasor angle at 100 mV and 600 mV; the slope per volt of each combined channel at its crossings, 600 mV over 100 mV | under 1.5 min a corner |
-| mismatch | command | buffers, core schematic and converters at the run's amplitude; for each of the eight crossings a successive-approximation search over +/-25.6 deg with both ends simulated and nine halvings (+/-51.2 deg and ten halvings where 25.6 deg covers less than 20 mV of offset), two clocks a step in one paused and resumed transient with KLU and steps of up to 40 ps; PA from the eight trip angles | TBD_MISMATCH |
-| offsets | command | a dc sweep of the buffers and preamplifier along each channel's direction, and a trip search of the four comparators alone (from 1.68 kohm sources); each stage's share of every channel's offset at the pins | 8 s a sample, 20 samples |
-| decision | command | whole circuit, 128 clocks; trip searches of channels 0 with 2 and 1 with 3 in alternate clocks to 0.05 mV, 10 mV steps a pair at a time for the clock-to-decision skew, then [+600 mV, trip - 1 mV, -600 mV, trip + 1 mV] eight times a channel (channels 0 and 2 alternating), judged at the capture flip-flops; the capture setup and hold windows from the decisions taken 1 mV or more from the trip point | TBD_DECISION |
-| model | command | whole circuit with the extracted core: dc sweeps for each channel's gains, a trip search along each channel's direction for its offset, 10 mV steps for its decision delay and its sampling delay (latch clock's falling crossing), and the clk_out delay in one transient; an ac and .noise run with the comparators tracking for the input pole and the noise estimate; then the model in Icarus at 59.94 MHz (491 cycles in 4096 samples, 100 mV) and PA by code density | TBD_MODEL |
-| agreement | command | the model's parameters and the transistor phasor turn at 100 mV, both on the extracted core, and the model run on the same turn | 13 min, tt |
-| model_seeds | command | the model bench's parameters and the mismatch bench's eight trip angles in one transient of the same mismatch sample, and the model on a slow turn of 3600 clocks (0.1 deg a clock) | 2.6 min a sample, 3 samples |
+| phasor | deck with a post step | whole circuit with the decoder under d_cosim (Icarus), I and Q at 2.5 MHz, 10 warm-up and 200 counted clocks from a 0.9 deg start phase; code errors (with every difference between phase and bubble and the decoding of the code one clock earlier), sector widths, PA and supply power from the transient, KLU and steps of up to 40 ps | 3.4 to 4.1 min a run, 6 runs |
+| slope | deck with a post step | buffers and preamplifier swept in phasor angle at 100 mV and 600 mV; the slope per volt of each combined channel at its crossings, 600 mV over 100 mV | 0.1 to 1.3 min a corner |
+| mismatch | command | buffers, core schematic and converters at the run's amplitude; for each of the eight crossings a successive-approximation search over +/-25.6 deg with both ends simulated and nine halvings (+/-51.2 deg and ten halvings where 25.6 deg covers less than 20 mV of offset), two clocks a step in one paused and resumed transient with KLU and steps of up to 40 ps; PA from the eight trip angles | 0.3 to 0.5 min a sample, 20 samples |
+| offsets | command | a dc sweep of the buffers and preamplifier along each channel's direction, and a trip search of the four comparators alone (from 1.68 kohm sources); each stage's share of every channel's offset at the pins | 0.1 to 0.2 min a sample, 20 samples |
+| decision | command | whole circuit, 128 clocks; trip searches of channels 0 with 2 and 1 with 3 in alternate clocks to 0.05 mV, 10 mV steps a pair at a time for the clock-to-decision skew, then [+600 mV, trip - 1 mV, -600 mV, trip + 1 mV] eight times a channel (channels 0 and 2 alternating), judged at the capture flip-flops; the capture setup and hold windows from the decisions taken 1 mV or more from the trip point | 2.9 to 3.5 min a corner |
+| model | command | whole circuit with the extracted core: dc sweeps for each channel's gains, a trip search along each channel's direction for its offset, 10 mV steps for its decision delay and its sampling delay (latch clock's falling crossing), and the clk_out delay in one transient; an ac and .noise run with the comparators tracking for the input pole and the noise estimate; then the model in Icarus at 59.94 MHz (491 cycles in 4096 samples, 100 mV) and PA by code density | 1.6 to 2.3 min a corner |
+| agreement | command | the model's parameters and the transistor phasor turn at 100 mV, both on the extracted core, and the model run on the same turn | 4.9 min, tt |
+| model_seeds | command | the model bench's parameters and the mismatch bench's eight trip angles in one transient of the same mismatch sample, and the model on a slow turn of 3600 clocks (0.1 deg a clock) | 1.0 to 1.6 min a sample, 3 samples |
 | logic | command, no corners | Icarus: tb/decoder_tb.sv (every valid word after every word, every bubble, reset from every state, a turning phasor from the model) and tb/reset_tb.sv (no unknown output at any clock edge after reset) | under 1 s |
-| flow | command, no corners | ngspice runs of the capture flip-flop at ss 125 C and ff -40 C for code's input delays against clk_out, the stock OpenROAD flow for sky130hd with slow and fast repair, and OpenSTA at each corner with a 5 % derate and the propagated clock | 1.1 min |
-| core_delay | command (core configuration) | the core alone, driven from 405 ohm at vdd - 0.3 V and loaded by converter input pairs; the decisions made within a clock period of eight 10 mV steps, and each channel's clock-edge-to-decision delay | TBD_CORE |
+| flow | command, no corners | ngspice runs of the capture flip-flop at ss 125 C and ff -40 C for code's input delays against clk_out, the stock OpenROAD flow for sky130hd with slow and fast repair, and OpenSTA at each corner with a 5 % derate and the propagated clock | 0.8 min |
+| core_delay | command (core configuration) | the core alone, driven from 405 ohm at vdd - 0.3 V and loaded by converter input pairs; the decisions made within a clock period of eight 10 mV steps, and each channel's clock-edge-to-decision delay | 0.4 to 0.5 min a corner |
 | headroom | command (outside CI) | operating point of the whole circuit with 600 mV on I and the clock static in each phase; vds - vdsat of every tail, signal pair and clock pair | seconds |
 | power | command (outside CI) | the blocks of the whole circuit on separate supplies during a 100 mV phasor, core blocks as schematics; mean power of each block | 1 min |
 | converter | deck (outside CI) | bias, clock buffer, four comparators (one deciding alternate 100 mV inputs), a data converter into a flip-flop's D pin, the clock converter into the delay line and four clock pins; each converter's rising and falling delay from its input's crossing, duty cycle, the sampling edge to D, clk_out after clk_p and each converter's supply power | 8 s a corner |
@@ -171,12 +183,23 @@ sets its source EMF from it, and fails a run whose pin amplitude misses its targ
 2 %. A bench judges only complete results (all eight codes, eight timed crossings, 64 judged
 decisions, bracketed searches) and otherwise exits non-zero.
 
-The CPU times above are the wall times of single-thread runs while seven ran at once, in the
-sign-off run of commit db6052c, where the decision, phasor and agreement benches simulate the
-extracted core. That run took 22.6 min for the rows and 5.6 min for the three planted faults on 7
-of the machine's 8 cores, and the core's configuration about 1 min. `bash .ci/run` in a fresh
-clone of commit 1475bcf with shared beside it took 30.7 min of wall time (168 CPU minutes): 23.8
-min for the rows and 5.9 min for the faults of boophase, and under 1 min for the core.
+The CPU times above are the wall times of single-thread runs while seven others ran at once, in
+the CI run of commit 5bd51c5 on the machine's 8 cores, where the decision, phasor, model and
+agreement benches simulate the extracted core. Every bench's time-out in signoff/ is at least
+three times its mean time a run in the CI run of commit 8e65e64, whose decision, model and
+agreement runs took about twice as long as those of commit 5bd51c5 with the same decks (phasor 11.4 min a run at 20 ps steps against its
+35, decision 6.4 against 30, agreement 11.5 against 45, model 4.0 against 20, model_seeds 2.5
+against 15, mismatch 2.2 against 20), and over six times the longest run of commit 5bd51c5.
+
+| run | wall time | CPU time (user and system) |
+|---|---|---|
+| `bash .ci/run` in a fresh clone of commit 5bd51c5, shared beside it, 8 cores, `/usr/bin/time -v` | 14.5 min | 78.2 min (4,620 s user, 73 s system) |
+| of it, `signoff run signoff/boophase.toml`: rows / planted faults | 10.3 min / 2.6 min | |
+| of it, `signoff run signoff/core.toml`: rows / planted faults | 0.6 min / 0.7 min | |
+| `bash .ci/run` in a fresh clone of commit 8e65e64 (before the mismatch and phasor step limits) | 35.3 min | 206 min (12,260 s user, 106 s system) |
+
+At two runs at a time, the 78 CPU minutes come to about 40 minutes of wall time, inside CI's 120
+(an estimate; the run was not repeated pinned to two cores).
 
 ## Layout of the project
 
