@@ -40,13 +40,15 @@ phase.
 Function and timing
 -------------------
 
-Every crossing keeps the main function. The phasor turn at 100 mV (``make crossings`` on commit
-e22b45a, with the decoder under d_cosim) had no code error, no decoder difference and a phase
-accuracy of 0 deg at all four, with 24.0 to 25.6 mW. The decision bench, run again on commit
-e164fff with the shortened clock delay line, gave no wrong decision at 1 mV after full scale, a
-skew of 5.2 to 8.6 ps, capture setup windows of 0.801 to 0.964 ns and hold windows of 0.561 to
-0.658 ns. With the longer delay line of commit e22b45a the hold windows had been 0.469 ns at
-ss_cold_typ and 0.463 ns at ss_cold_passives_low (design review, M8). The converter bench
+Every crossing keeps the main function. ``make crossings`` on commit 5bd51c5 (decoder under
+d_cosim) gave, for the phasor turn at 100 mV, no code error, no decoder difference and a phase
+accuracy of 0 deg at all four, with 24.0 to 25.7 mW; and for the decision bench no wrong decision
+at 1 mV after full scale, a skew of 6.1 to 10.4 ps, capture setup windows of 1.209 to 1.317 ns and
+hold windows of 0.559 to 0.650 ns (least at ss_cold_passives_low). An earlier run on commit
+e164fff, with the decision bench and circuit of that time, gave setup windows of 0.801 to 0.964
+ns. With the longer delay line of
+commit e22b45a the hold windows had been 0.469 ns at ss_cold_typ and 0.463 ns at
+ss_cold_passives_low (design review, M8). The converter bench
 (``make converter``) on commit cb56ffc gave 153 to 184 ps rising and 190 to 249 ps falling from
 the comparator's crossing to the data converter's output at the four crossings, 162 to 192 ps and
 181 to 248 ps for the clock converter, and a clock duty cycle of 50.9 to 52.8 %.
@@ -56,7 +58,8 @@ Headroom
 
 The table gives the least vds - vdsat (V) of the conducting devices of each group over both clock
 phases, from the headroom bench of ``make crossings`` on commit cb56ffc, at the locked corners as
-well. A device that carries less than a tenth of its pair's current is left out.
+well. The same bench on commit 5bd51c5 gave the same least margins (every tail 0.113 V or more,
+least at ss_cold; signal pairs 0.056 V or more, least at ff_hot_passives_high). A device that carries less than a tenth of its pair's current is left out.
 
 .. list-table::
    :header-rows: 1
@@ -138,5 +141,6 @@ Ends of the input range
 -----------------------
 
 ``make range`` ran the phasor at 30 mV and 600 mV at ss_hot, ss_cold and ff_cold on the extracted
-core of commit db6052c. All six runs had no code error, no decoder difference and a phase accuracy
-of 0 deg, at 23.8 to 33.4 mW.
+core of commit 5bd51c5. All six runs had no code error, no decoder difference and a phase accuracy
+of 0 deg, at 23.85 to 33.46 mW (the power row binds at tt only; ``signoff sim`` judges it at every
+corner asked for, so the command ends with its two ff_cold runs over 30 mW and exits 1).

@@ -129,7 +129,7 @@ capacitance, the other blocks as schematics), the schematic, the model, or the r
      - 0 deg
      - ss_hot, ss_cold, ff_cold
      - extracted core
-     - ``make range``, commit db6052c
+     - ``make range``, commit 5bd51c5
    * - PA at 100 mV (stretch)
      - 6 deg
      - 0 deg
@@ -585,10 +585,9 @@ What is not verified
 - The transistors are judged on the 2.5 MHz phasor turn only. PA at 59.94 MHz and above comes
   from the model, whose input pole is fitted at 59.94 MHz.
 - The crossings of supply, temperature, process and passives outside the four locked corners were
-  run with ``make crossings``; ss at 1.98 V and 125 C was not run, and the capture setup window
-  there is computed at about 0.56 ns. Its phasor and decision runs, and the slow and fast corners
-  of ``make range``, were made on earlier commits and not repeated on the present core's rails,
-  shields and clock-buffer placement or on the wider converter tail.
+  run with ``make crossings`` (commit 5bd51c5, core schematic); ss at 1.98 V and 125 C was not
+  run. An earlier hand estimate from the windows of an older circuit and bench put the capture
+  setup window there at about 0.56 ns; it was not redone.
 - The decoder runs as RTL under d_cosim in the whole-circuit benches, with bridge delays taken
   from the cell library's typical corner; its gate-level netlist is not simulated.
 - The plan's offset budget of 3.8 mV a channel is missed by channel 1 (5.89 mV) and by channel 0

@@ -107,14 +107,10 @@ Outside CI, on the commits named:
 |---|---|---|
 | the 20 mismatch samples at 30 mV and 600 mV, tt, core schematic, commit 0f0702d | `make mismatch-range` | 30 mV: 6.9 to 28.8 deg, 13 of 20 samples above 10 deg (10 above 14), so the command ends with misses and exits 1; 600 mV: 0.6 to 2.5 deg; 15 CPU minutes |
 | the 20 mismatch samples at 100 mV on the extracted core, tt, commit 0f0702d | `make mismatch-extracted` | 1.5 to 8.0 deg, 20 of 20 within 10 deg; 49 CPU minutes |
-| phasor at 30 mV and 600 mV at ss_hot, ss_cold and ff_cold, extracted core, commit db6052c | `make range` | 0 code errors, 0 decoder differences and 0 deg of phase accuracy in all six runs; 23.8 to 33.4 mW (the power row binds at tt only, but `signoff sim` judges it at every corner asked for, so the command ends with a miss at ff_cold and exits 1) |
-| the crossings of the ranges (ss -40 C and ff 125 C at 1.62 V with typical passives, ss -40 C with low and ff 125 C with high passives), schematic core | `make crossings` | phasor at 100 mV (commit e22b45a): 0 code errors and 0 deg at all four; decision (commit e164fff): 0 wrong decisions, skew 5.2 to 8.6 ps, capture windows of 0.801 ns or more before and 0.561 ns or more after clk_out; the headroom table is in doc/crossings.rst |
+| phasor at 30 mV and 600 mV at ss_hot, ss_cold and ff_cold, extracted core, commit 5bd51c5 | `make range` | 0 code errors, 0 decoder differences and 0 deg of phase accuracy in all six runs; 23.85 to 33.46 mW (the power row binds at tt only, but `signoff sim` judges it at every corner asked for, so the command ends with a miss at ff_cold and exits 1) |
+| the crossings of the ranges (ss -40 C and ff 125 C at 1.62 V with typical passives, ss -40 C with low and ff 125 C with high passives), core schematic, commit 5bd51c5 | `make crossings` | phasor at 100 mV: 0 code errors and 0 deg at all four, 24.0 to 25.7 mW; decision: 0 wrong decisions, skew 6.1 to 10.4 ps, capture windows of 1.209 ns or more before and 0.559 ns or more after clk_out; headroom: every tail 0.113 V or more above saturation, signal pairs 0.056 V or more; the table is in doc/crossings.rst |
 | delays and duty cycle of a data converter and the clock converter at the eight corners of benches/crossings.toml, commit cb56ffc | `make converter` | from the input's crossing, 100 to 184 ps rising and 179 to 249 ps falling for the data converter and 107 to 192 ps and 177 to 248 ps for the clock converter (205, 223, 215 and 212 ps at ss_hot), clock duty cycle 49.9 to 53.5 % |
 | the phasor at six amplitudes and the power of each block at tt, commit 5bd51c5 | `make datasheet-runs` | 0 code errors and 0 deg at 30, 50, 100, 200, 400 and 600 mV, 28.79 to 28.85 mW; block powers summing to 28.77 mW; the curves and the power table of doc/datasheet.rst; 30 CPU minutes |
-
-The runs of `make range` and the phasor and decision runs of `make crossings` were made on earlier
-commits and were not repeated on the rails, shields and clock-buffer placement of the present core
-or on the wider converter tail; the headroom table of `make crossings` was run on the wider tail.
 
 ![The drawn core](doc/core_layout.png)
 
