@@ -380,9 +380,10 @@ from the two-clock searches (-0.075, -0.075, +0.025 and -0.125 mV against +0.025
 and -0.275 mV), because each decision now follows one taken on the other pair's input; the
 comparator remembers its last decision at about the 0.1 mV level. The times above were taken
 in scratch runs beside other work on the machine, and the final bench gave 5.5 to 6.5 CPU minutes
-a corner there with its four corners run at once, over the plan's 4. In the fresh-clone CI run of commit
-5bd51c5, with no other work on the machine, the four decision runs took 2.9 to 3.5 minutes each
-as single-thread runs beside the rest of the sign-off, within the plan's 4 CPU minutes a corner.
+a corner there with its four corners run at once, over the plan's 4. In the fresh-clone CI runs of commits
+5bd51c5 and 33a8b22, with no other work on the machine, the four decision runs took 2.9 to 3.5
+and 4.0 to 4.7 minutes each as single-thread runs beside the rest of the sign-off, about the
+plan's 4 CPU minutes a corner.
 
 Capture windows set by channels at their trip point
 ---------------------------------------------------

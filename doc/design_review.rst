@@ -265,14 +265,14 @@ covering part is not built yet.
      - The decision bench takes 128 clocks in place of 231 (searches of two channel pairs in
        alternate clocks, channels 0 and 2 alternating in their sequences), with the KLU solver
        and 40 ps steps: 5.5 to 6.5 CPU minutes a corner in scratch runs beside other work, 2.9
-       to 3.5 in the CI run of commit 5bd51c5, within the plan's 4 (design notes). The CI run of commit 8e65e64 still took 206 CPU minutes, so the
+       to 3.5 and 4.0 to 4.7 in the CI runs of commits 5bd51c5 and 33a8b22, about the plan's 4
+       (design notes). The CI run of commit 8e65e64 still took 206 CPU minutes, so the
        mismatch bench now uses KLU and the mismatch and phasor benches 40 ps steps (design
        notes). Every bench's time-out is at least three times its time in the CI run, and
        q_minus_i_sign reruns the core's delay bench alone in place of the whole-circuit phasor
        (N9).
-     - the CPU table in README.md: ``bash .ci/run`` in a fresh clone of commit 5bd51c5 took 78
-       CPU minutes and 14.5 minutes of wall time on 8 cores, the decision runs 2.9 to 3.5 minutes
-       a corner
+     - the CPU table in README.md: ``bash .ci/run`` in fresh clones of commits 5bd51c5 and
+       33a8b22 took 78 and 99 CPU minutes and 14.5 and 18.1 minutes of wall time on 8 cores
    * - N2
      - The core's vdd was strapped at its left edge only and vss at its right only, on 1.6 um met1
        carrying 4.2 mA: about 35 mV from end to end, which changes the weights of the combined

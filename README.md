@@ -39,6 +39,8 @@ reference manual of the IP.
 The figures below are from `bash .ci/run` on commit 5bd51c5 in a fresh clone with shared beside it
 (`signoff run signoff/boophase.toml` and `signoff run signoff/core.toml`, their spec/table.md and
 spec/values.csv, rows in the specification's words), made on 2026-12-23. Both ended SIGNOFF PASS.
+The same run on commit 33a8b22, whose circuits and benches differ only in comments and time-outs,
+ended SIGNOFF PASS for both with the same values.csv.
 The core (preamplifier, four comparators and clock buffer) is drawn by layout/core.py and simulated
 as Magic's extraction with capacitance; the blocks outside it (bias, input buffers, converters,
 clock delay line, capture flip-flops) are not drawn yet and stay schematic. signoff's table
@@ -158,16 +160,16 @@ everything that failed is on the list of open items, signoff/pending, which CI p
 
 | bench | form | what it does | CPU time |
 |---|---|---|---|
-| phasor | deck with a post step | whole circuit with the decoder under d_cosim (Icarus), I and Q at 2.5 MHz, 10 warm-up and 200 counted clocks from a 0.9 deg start phase; code errors (with every difference between phase and bubble and the decoding of the code one clock earlier), sector widths, PA and supply power from the transient, KLU and steps of up to 40 ps | 3.4 to 4.1 min a run, 6 runs |
-| slope | deck with a post step | buffers and preamplifier swept in phasor angle at 100 mV and 600 mV; the slope per volt of each combined channel at its crossings, 600 mV over 100 mV | 0.1 to 1.3 min a corner |
-| mismatch | command | buffers, core schematic and converters at the run's amplitude; for each of the eight crossings a successive-approximation search over +/-25.6 deg with both ends simulated and nine halvings (+/-51.2 deg and ten halvings where 25.6 deg covers less than 20 mV of offset), two clocks a step in one paused and resumed transient with KLU and steps of up to 40 ps; PA from the eight trip angles | 0.3 to 0.5 min a sample, 20 samples |
+| phasor | deck with a post step | whole circuit with the decoder under d_cosim (Icarus), I and Q at 2.5 MHz, 10 warm-up and 200 counted clocks from a 0.9 deg start phase; code errors (with every difference between phase and bubble and the decoding of the code one clock earlier), sector widths, PA and supply power from the transient, KLU and steps of up to 40 ps | 3.4 to 6.1 min a run, 6 runs |
+| slope | deck with a post step | buffers and preamplifier swept in phasor angle at 100 mV and 600 mV; the slope per volt of each combined channel at its crossings, 600 mV over 100 mV | 0.1 to 1.5 min a corner |
+| mismatch | command | buffers, core schematic and converters at the run's amplitude; for each of the eight crossings a successive-approximation search over +/-25.6 deg with both ends simulated and nine halvings (+/-51.2 deg and ten halvings where 25.6 deg covers less than 20 mV of offset), two clocks a step in one paused and resumed transient with KLU and steps of up to 40 ps; PA from the eight trip angles | 0.3 to 0.7 min a sample, 20 samples |
 | offsets | command | a dc sweep of the buffers and preamplifier along each channel's direction, and a trip search of the four comparators alone (from 1.68 kohm sources); each stage's share of every channel's offset at the pins | 0.1 to 0.2 min a sample, 20 samples |
-| decision | command | whole circuit, 128 clocks; trip searches of channels 0 with 2 and 1 with 3 in alternate clocks to 0.05 mV, 10 mV steps a pair at a time for the clock-to-decision skew, then [+600 mV, trip - 1 mV, -600 mV, trip + 1 mV] eight times a channel (channels 0 and 2 alternating), judged at the capture flip-flops; the capture setup and hold windows from the decisions taken 1 mV or more from the trip point | 2.9 to 3.5 min a corner |
-| model | command | whole circuit with the extracted core: dc sweeps for each channel's gains, a trip search along each channel's direction for its offset, 10 mV steps for its decision delay and its sampling delay (latch clock's falling crossing), and the clk_out delay in one transient; an ac and .noise run with the comparators tracking for the input pole and the noise estimate; then the model in Icarus at 59.94 MHz (491 cycles in 4096 samples, 100 mV) and PA by code density | 1.6 to 2.3 min a corner |
-| agreement | command | the model's parameters and the transistor phasor turn at 100 mV, both on the extracted core, and the model run on the same turn | 4.9 min, tt |
+| decision | command | whole circuit, 128 clocks; trip searches of channels 0 with 2 and 1 with 3 in alternate clocks to 0.05 mV, 10 mV steps a pair at a time for the clock-to-decision skew, then [+600 mV, trip - 1 mV, -600 mV, trip + 1 mV] eight times a channel (channels 0 and 2 alternating), judged at the capture flip-flops; the capture setup and hold windows from the decisions taken 1 mV or more from the trip point | 2.9 to 4.7 min a corner |
+| model | command | whole circuit with the extracted core: dc sweeps for each channel's gains, a trip search along each channel's direction for its offset, 10 mV steps for its decision delay and its sampling delay (latch clock's falling crossing), and the clk_out delay in one transient; an ac and .noise run with the comparators tracking for the input pole and the noise estimate; then the model in Icarus at 59.94 MHz (491 cycles in 4096 samples, 100 mV) and PA by code density | 1.6 to 3.1 min a corner |
+| agreement | command | the model's parameters and the transistor phasor turn at 100 mV, both on the extracted core, and the model run on the same turn | 4.9 to 6.6 min, tt |
 | model_seeds | command | the model bench's parameters and the mismatch bench's eight trip angles in one transient of the same mismatch sample, and the model on a slow turn of 3600 clocks (0.1 deg a clock) | 1.0 to 1.6 min a sample, 3 samples |
 | logic | command, no corners | Icarus: tb/decoder_tb.sv (every valid word after every word, every bubble, reset from every state, a turning phasor from the model) and tb/reset_tb.sv (no unknown output at any clock edge after reset) | under 1 s |
-| flow | command, no corners | ngspice runs of the capture flip-flop at ss 125 C and ff -40 C for code's input delays against clk_out, the stock OpenROAD flow for sky130hd with slow and fast repair, and OpenSTA at each corner with a 5 % derate and the propagated clock | 0.8 min |
+| flow | command, no corners | ngspice runs of the capture flip-flop at ss 125 C and ff -40 C for code's input delays against clk_out, the stock OpenROAD flow for sky130hd with slow and fast repair, and OpenSTA at each corner with a 5 % derate and the propagated clock | 0.8 to 0.9 min |
 | core_delay | command (core configuration) | the core alone, driven from 405 ohm at vdd - 0.3 V and loaded by converter input pairs; the decisions made within a clock period of eight 10 mV steps, and each channel's clock-edge-to-decision delay | 0.4 to 0.5 min a corner |
 | headroom | command (outside CI) | operating point of the whole circuit with 600 mV on I and the clock static in each phase; vds - vdsat of every tail, signal pair and clock pair | seconds |
 | power | command (outside CI) | the blocks of the whole circuit on separate supplies during a 100 mV phasor, core blocks as schematics; mean power of each block | 1 min |
@@ -180,22 +182,27 @@ sets its source EMF from it, and fails a run whose pin amplitude misses its targ
 decisions, bracketed searches) and otherwise exits non-zero.
 
 The CPU times above are the wall times of single-thread runs while seven others ran at once, in
-the CI run of commit 5bd51c5 on the machine's 8 cores, where the decision, phasor, model and
-agreement benches simulate the extracted core. Every bench's time-out in signoff/ is at least
-three times its mean time a run in the CI run of commit 8e65e64, whose decision, model and
-agreement runs took about twice as long as those of commit 5bd51c5 with the same decks (phasor 11.4 min a run at 20 ps steps against its
-35, decision 6.4 against 30, agreement 11.5 against 45, model 4.0 against 20, model_seeds 2.5
-against 15, mismatch 2.2 against 20), and over six times the longest run of commit 5bd51c5.
+the fresh-clone CI runs of commits 5bd51c5 and 33a8b22 on the machine's 8 cores, where the
+decision, phasor, model and agreement benches simulate the extracted core. The two runs gave the
+same figures, but each run of the second took up to a third longer; nothing else ran on the
+machine in either. Every bench's time-out in signoff/ is at least three times its mean time a
+run in the CI run of commit 8e65e64, whose decision, model and agreement runs took about twice as
+long as those of commit 5bd51c5 with the same decks (phasor 11.4 min a run at 20 ps steps against
+its 35, decision 6.4 against 30, agreement 11.5 against 45, model 4.0 against 20, model_seeds 2.5
+against 15, mismatch 2.2 against 20), and over five times the longest run of 5bd51c5 and 33a8b22.
 
 | run | wall time | CPU time (user and system) |
 |---|---|---|
-| `bash .ci/run` in a fresh clone of commit 5bd51c5, shared beside it, 8 cores, `/usr/bin/time -v` | 14.5 min | 78.2 min (4,620 s user, 73 s system) |
+| `bash .ci/run` in a fresh clone of commit 33a8b22, shared beside it, 8 cores, `/usr/bin/time -v` | 18.1 min | 98.9 min (5,856 s user, 76 s system) |
+| of it, `signoff run signoff/boophase.toml`: rows / planted faults | 14.0 min / 2.7 min | |
+| of it, `signoff run signoff/core.toml`: rows / planted faults | 0.6 min / 0.5 min | |
+| `bash .ci/run` in a fresh clone of commit 5bd51c5, the same way | 14.5 min | 78.2 min (4,620 s user, 73 s system) |
 | of it, `signoff run signoff/boophase.toml`: rows / planted faults | 10.3 min / 2.6 min | |
 | of it, `signoff run signoff/core.toml`: rows / planted faults | 0.6 min / 0.7 min | |
 | `bash .ci/run` in a fresh clone of commit 8e65e64 (before the mismatch and phasor step limits) | 35.3 min | 206 min (12,260 s user, 106 s system) |
 
-At two runs at a time, the 78 CPU minutes come to about 40 minutes of wall time, inside CI's 120
-(an estimate; the run was not repeated pinned to two cores).
+At two runs at a time, the 99 CPU minutes come to about 50 minutes of wall time, inside CI's 120
+(an estimate; no run was pinned to two cores).
 
 ## Layout of the project
 
