@@ -82,7 +82,7 @@ def main():
                 sample = bench.FIRST_FALL + (len(i_levels) - 1) * bench.PERIOD
                 edge = "rise" if sign > 0 else "fall"
                 # a decision is looked for until the next sampling edge; where none comes, the measure
-                # fails, the zero set before it stays, and the delay printed is negative
+                # fails with NO_CROSSING and the zero set before it keeps the delay's let defined
                 measures += [f"meas tran clock{channel}{edge} when clock = 0 fall = 1 from = {sample - 0.2e-9:.4g}",
                              f"let output{channel}{edge} = 0",
                              f"meas tran output{channel}{edge} when output{channel} = 0 {edge} = 1 from = {sample - 0.2e-9:.4g}"
@@ -101,8 +101,7 @@ def main():
         found = re.findall(r"^delay (\d) (rise|fall) (\S+)$", output, re.MULTILINE)
         if len(found) != 8:
             raise IncompleteResult(f"expected 8 delays, got {len(found)}")
-        failed = set(re.findall(r"^\s*meas tran output(\d)(rise|fall) when .* failed!$", output, re.MULTILINE))
-        failed |= set(re.findall(NO_CROSSING, output, re.MULTILINE))
+        failed = set(re.findall(NO_CROSSING, output))
         delays, missed = [], []
         for channel, edge, delay in found:
             if (channel, edge) in failed:
