@@ -39,8 +39,9 @@ reference manual of the IP.
 The figures below are from `bash .ci/run` on commit 5bd51c5 in a fresh clone with shared beside it
 (`signoff run signoff/boophase.toml` and `signoff run signoff/core.toml`, their spec/table.md and
 spec/values.csv, rows in the specification's words), made on 2026-12-23. Both ended SIGNOFF PASS.
-The same run on commit 33a8b22, whose circuits and benches differ only in comments and time-outs,
-ended SIGNOFF PASS for both with the same values.csv.
+The same run on commits 33a8b22 and b8b4961, whose circuits and benches differ only in comments,
+time-outs and how the core's delay bench reads a missed decision, ended SIGNOFF PASS for both
+configurations with the same values.csv.
 The core (preamplifier, four comparators and clock buffer) is drawn by layout/core.py and simulated
 as Magic's extraction with capacitance; the blocks outside it (bias, input buffers, converters,
 clock delay line, capture flip-flops) are not drawn yet and stay schematic. signoff's table
@@ -182,18 +183,21 @@ sets its source EMF from it, and fails a run whose pin amplitude misses its targ
 decisions, bracketed searches) and otherwise exits non-zero.
 
 The CPU times above are the wall times of single-thread runs while seven others ran at once, in
-the fresh-clone CI runs of commits 5bd51c5 and 33a8b22 on the machine's 8 cores, where the
+the fresh-clone CI runs of commits 5bd51c5, 33a8b22 and b8b4961 on the machine's 8 cores, where the
 decision, phasor, model and agreement benches simulate the extracted core. The two runs gave the
 same figures, but each run of the second took up to a third longer; nothing else ran on the
 machine in either. Every bench's time-out in signoff/ is at least three times its mean time a
 run in the CI run of commit 8e65e64, whose decision, model and agreement runs took about twice as
 long as those of commit 5bd51c5 with the same decks (phasor 11.4 min a run at 20 ps steps against
 its 35, decision 6.4 against 30, agreement 11.5 against 45, model 4.0 against 20, model_seeds 2.5
-against 15, mismatch 2.2 against 20), and over five times the longest run of 5bd51c5 and 33a8b22.
+against 15, mismatch 2.2 against 20), and over five times the longest run of those three.
 
 | run | wall time | CPU time (user and system) |
 |---|---|---|
-| `bash .ci/run` in a fresh clone of commit 33a8b22, shared beside it, 8 cores, `/usr/bin/time -v` | 18.1 min | 98.9 min (5,856 s user, 76 s system) |
+| `bash .ci/run` in a fresh clone of commit b8b4961, shared beside it, 8 cores, `/usr/bin/time -v` | 14.8 min | 84.0 min (4,972 s user, 66 s system) |
+| of it, `signoff run signoff/boophase.toml`: rows / planted faults | 11.1 min / 2.4 min | |
+| of it, `signoff run signoff/core.toml`: rows / planted faults | 0.5 min / 0.6 min | |
+| `bash .ci/run` in a fresh clone of commit 33a8b22, the same way | 18.1 min | 98.9 min (5,856 s user, 76 s system) |
 | of it, `signoff run signoff/boophase.toml`: rows / planted faults | 14.0 min / 2.7 min | |
 | of it, `signoff run signoff/core.toml`: rows / planted faults | 0.6 min / 0.5 min | |
 | `bash .ci/run` in a fresh clone of commit 5bd51c5, the same way | 14.5 min | 78.2 min (4,620 s user, 73 s system) |
