@@ -184,9 +184,9 @@ decisions, bracketed searches) and otherwise exits non-zero.
 
 The CPU times above are the wall times of single-thread runs while seven others ran at once, in
 the fresh-clone CI runs of commits 5bd51c5, 33a8b22 and b8b4961 on the machine's 8 cores, where the
-decision, phasor, model and agreement benches simulate the extracted core. The two runs gave the
-same figures, but each run of the second took up to a third longer; nothing else ran on the
-machine in either. Every bench's time-out in signoff/ is at least three times its mean time a
+decision, phasor, model and agreement benches simulate the extracted core. The three runs gave the
+same figures, but the runs of 33a8b22 took up to a third longer than the others; nothing else
+ran on the machine in any of them. Every bench's time-out in signoff/ is at least three times its mean time a
 run in the CI run of commit 8e65e64, whose decision, model and agreement runs took about twice as
 long as those of commit 5bd51c5 with the same decks (phasor 11.4 min a run at 20 ps steps against
 its 35, decision 6.4 against 30, agreement 11.5 against 45, model 4.0 against 20, model_seeds 2.5
