@@ -1,13 +1,30 @@
-import sys
+import argparse
+import os
 from pathlib import Path
 
 import klayout.db as db
 import klayout.lay as lay
 
 ROOT = Path(__file__).resolve().parent.parent
-SHOWN = {(65, 20): "#80c080", (66, 20): "#d04040", (67, 20): "#c0a0ff", (68, 20): "#4080ff",
-         (69, 20): "#ff80ff", (70, 20): "#40c0c0", (71, 20): "#e0c040", (86, 20): "#a0a0a0"}
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "klayout" / "tech" / "sky130A.lyp"
+
+# Each layer is painted over the ones before it. The routes come first, from the top metal down,
+# and the devices last, so the wide met1 rails do not hide the transistors and resistors. Via
+# cuts, implants and markers are left out, but rpm is kept because it tells the poly resistors
+# from the gates.
+SHOWN = ["72/20", "71/20", "70/20", "69/20", "68/20", "67/44", "67/20", "66/44", "65/44", "66/20", "65/20", "86/20"]
 BLOCKS = {"preamp": "preamplifier", "comparator": "comparator", "clock_buffer": "clock buffer"}
+SIZE = 900
+LABEL_PIXELS = 11
+BOX, TEXT = db.LayerInfo(1000, 0), db.LayerInfo(1000, 1)
+
+
+def show(view, source, fill, frame):
+    properties = lay.LayerPropertiesNode()
+    properties.source = f"{source.layer}/{source.datatype}@1"
+    properties.fill_color, properties.frame_color = fill, frame
+    properties.dither_pattern = 0
+    view.insert_layer(view.end_layers(), properties)
 
 
 def main(source, target):
@@ -17,33 +34,44 @@ def main(source, target):
     view.set_config("text-visible", "false")
     view.load_layout(str(source), True)
     layout = view.cellview(0).layout()
-    view.clear_layers()
-    for (layer, datatype), colour in SHOWN.items():
-        properties = lay.LayerPropertiesNode()
-        properties.source = f"{layer}/{datatype}@1"
-        properties.fill_color = properties.frame_color = int(colour[1:], 16)
-        properties.dither_pattern = 1
-        view.insert_layer(view.end_layers(), properties)
-    view.max_hier()
-
-    # block names in the top cell's own annotation layer
     top = layout.top_cell()
-    notes = layout.layer(255, 0)
-    for instance in top.each_inst():
-        name = BLOCKS.get(instance.cell.name)
-        if name:
-            box = instance.dbbox()
-            top.shapes(notes).insert(db.DText(name, db.DTrans(box.center())))
-    properties = lay.LayerPropertiesNode()
-    properties.source = "255/0@1"
-    properties.frame_color = 0x000000
-    view.insert_layer(view.end_layers(), properties)
-    view.set_config("text-visible", "true")
-    view.set_config("default-text-size", "8")
-    view.set_config("text-color", "#000000")
+
+    # kit colours and patterns
+    view.load_layer_props(str(KIT))
+    kit = {}
+    node = view.begin_layers()
+    while not node.at_end():
+        kit[node.current().source.split("@")[0]] = node.current().dup()
+        node.next()
+    view.clear_layers()
+    for name in SHOWN:
+        view.insert_layer(view.end_layers(), kit[name])
+    view.max_hier()
     view.zoom_fit()
-    view.save_image(str(target), 900, 900)
+
+    # block names, black on a white box
+    scale = view.box().width() / SIZE
+    generator = db.TextGenerator.default_generator()
+    boxes, texts = layout.layer(BOX), layout.layer(TEXT)
+    instances = top.begin_instances_rec()
+    while not instances.at_end():
+        name = BLOCKS.get(instances.inst_cell().name)
+        if name:
+            block = instances.trans() * instances.inst_trans() * instances.inst_cell().bbox()
+            text = generator.text(name, layout.dbu, LABEL_PIXELS * scale / generator.dheight())
+            text.move(block.center() - text.bbox().center())
+            top.shapes(boxes).insert(text.bbox().enlarged(int(4 * scale / layout.dbu)))
+            top.shapes(texts).insert(text)
+        instances.next()
+    show(view, BOX, 0xffffff, 0x404040)
+    show(view, TEXT, 0x000000, 0x000000)
+
+    view.save_image_with_options(str(target), SIZE, SIZE, oversampling=2)
 
 
 if __name__ == "__main__":
-    main(ROOT / "build/layout/core.gds", ROOT / "doc/core_layout.png")
+    parser = argparse.ArgumentParser(description="Draw a GDS layout in the kit's layer colours.")
+    parser.add_argument("gds", nargs="?", type=Path, default=ROOT / "build" / "layout" / "core.gds")
+    parser.add_argument("png", nargs="?", type=Path, default=ROOT / "doc" / "core_layout.png")
+    arguments = parser.parse_args()
+    main(arguments.gds, arguments.png)
