@@ -10,7 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from boophase import bench
 from boophase.measures import IncompleteResult, check_bracket, check_pin_amplitude, skew_ps, wrong_decisions
-from boophase.waveforms import capture_windows, decision_delay, read_wrdata, rising_edges
+from boophase.waveforms import capture_windows, decision_delay, falling_edges, read_wrdata, rising_edges
 
 HALF_BRACKET = 12.8e-3
 HALVINGS = 9
@@ -127,17 +127,20 @@ def schedule():
         for kind, sign in (("settle", -1), ("rise", 1), ("fall", -1)):
             steps.append({channel: ((True, sign * SKEW_OVERDRIVE), kind, None) for channel in pair})
 
-    def sequence():
-        return [((False, FULL_SCALE), "full", None), ((True, -SMALL), "small", 0),
-                ((False, -FULL_SCALE), "full", None), ((True, SMALL), "small", 1)] * REPEATS
+    # each 1 mV step after a full-scale step of the opposite sign, then of the same sign, because
+    # a front end that overshoots helps the first and fails the second
+    def sequence(kind, sign):
+        return [((False, FULL_SCALE), "full", None), ((True, -sign * SMALL), kind, int(sign < 0)),
+                ((False, -FULL_SCALE), "full", None), ((True, sign * SMALL), kind, int(sign > 0))] * REPEATS
 
-    # channel 2 runs one clock behind channel 0 and waits at its trip point for the first clock,
-    # so that the pins never leave the 600 mV range
-    first = sequence() + [((False, FULL_SCALE), "full", None)]
-    second = [((True, 0.0), "settle", None)] + sequence()
-    steps += [{0: a, 2: b} for a, b in zip(first, second)]
-    for channel in (1, 3):
-        steps += [{channel: step} for step in sequence()]
+    for kind, sign in (("opposite", 1), ("same", -1)):
+        # channel 2 runs one clock behind channel 0 and waits at its trip point for the first clock,
+        # so that the pins never leave the 600 mV range
+        first = sequence(kind, sign) + [((False, FULL_SCALE), "full", None)]
+        second = [((True, 0.0), "settle", None)] + sequence(kind, sign)
+        steps += [{0: a, 2: b} for a, b in zip(first, second)]
+        for channel in (1, 3):
+            steps += [{channel: step} for step in sequence(kind, sign)]
     return steps
 
 
@@ -152,10 +155,6 @@ def projection(step, channel, trips):
     for other, ((from_trip, volts), _, _) in step.items():
         total += (trips[other] + volts if from_trip else volts) * math.cos(math.radians(45 * (channel - other)))
     return total
-
-
-def falling_edges(time, signal):
-    return rising_edges(time, -signal, 0.0)
 
 
 def main():
@@ -198,8 +197,8 @@ def main():
     clock_out_rises = rising_edges(time, data["v(clk_out)"], vdd / 2)
 
     delays = []
-    expected = []
-    observed = []
+    expected = {"opposite": [], "same": []}
+    observed = {"opposite": [], "same": []}
     driven = {channel: set() for channel in range(4)}
     try:
         check_pin_amplitude(pin, FULL_SCALE)
@@ -221,16 +220,16 @@ def main():
                     if delay is None:
                         raise IncompleteResult(f"channel {channel} output did not {kind} after its 10 mV step")
                     delays.append((channel, kind, 1e12 * delay))
-                if kind == "small":
+                if kind in ("opposite", "same"):
                     capture = clock_out_rises[clock_out_rises > sample][0]
                     level = np.interp(capture + bench.PERIOD / 2, time, data[f"v(code{channel})"])
                     if 0.1 * vdd < level < 0.9 * vdd:
                         raise IncompleteResult(f"code{channel} undecided at {capture * 1e9:.2f} ns")
-                    expected.append(wanted)
-                    observed.append(int(level > vdd / 2))
+                    expected[kind].append(wanted)
+                    observed[kind].append(int(level > vdd / 2))
         delays = [delay for _, _, delay in sorted(delays, key=lambda item: (item[0], item[1] == "fall"))]
         skew = skew_ps(delays)
-        wrong = wrong_decisions(expected, observed)
+        wrong = {kind: wrong_decisions(expected[kind], observed[kind]) for kind in expected}
     except (IncompleteResult, IndexError) as error:
         print(f"decision: incomplete, {error}")
         return 1
@@ -239,12 +238,13 @@ def main():
     # decisions. A channel within 1 mV of its trip point, as an untested one often is, may
     # regenerate for as long as it likes, so only decisions at 1 mV or more count.
     edges = {channel: [edge for edge in np.concatenate([rising_edges(time, data[f"v(xdut.d{channel})"], vdd / 2),
-                                                        falling_edges(time, data[f"v(xdut.d{channel})"] - vdd / 2)])
+                                                        falling_edges(time, data[f"v(xdut.d{channel})"], vdd / 2)])
                        if edge > search_end] for channel in range(4)}
     try:
         setup, hold = capture_windows(edges, clock_out_rises, clock_falls, driven)
-        if len(setup) < len(observed):
-            raise ValueError(f"{len(setup)} data edges of driven decisions, fewer than the {len(observed)} judged decisions")
+        judged = sum(len(values) for values in observed.values())
+        if len(setup) < judged:
+            raise ValueError(f"{len(setup)} data edges of driven decisions, fewer than the {judged} judged decisions")
     except ValueError as error:
         print(f"decision: incomplete, {error}")
         return 1
@@ -261,9 +261,10 @@ def main():
           "trip point are not counted in the capture windows")
     print(f"capture_edges = {len(setup)}")
     print(f"timed_crossings = {len(delays)}")
-    print(f"cases_judged = {len(observed)}")
+    print(f"cases_judged = {judged}")
     print(f"skew_ps = {skew:.1f}")
-    print(f"wrong_decisions = {wrong}")
+    print(f"wrong_decisions = {wrong['opposite']}")
+    print(f"wrong_decisions_same_sign = {wrong['same']}")
     return 0
 
 

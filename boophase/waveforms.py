@@ -172,3 +172,63 @@ def capture_windows(edges, clock_out_rises, sampling_edges, driven, decision_tim
     if not setup:
         raise ValueError("no data edge of a driven decision lies between two clk_out edges")
     return setup, hold
+
+
+def falling_edges(time, signal, threshold=0.0):
+    """Times at which the signal falls through the threshold, linearly interpolated."""
+    return rising_edges(time, -np.asarray(signal, dtype=float), -threshold)
+
+
+def step_residuals(time, signal, latch_falls, pairs, gain):
+    """Residuals referred to the input, one for each (begin, reference) pair of times: the signal at
+    the first latching instant after begin less its value at the first latching instant after
+    reference, divided by the gain from the input to the signal."""
+    time, signal = _trace(time, signal)
+    if not math.isfinite(gain) or gain == 0:
+        raise ValueError(f"gain {gain} can't refer a residual to the input")
+    falls = np.sort(np.asarray(latch_falls, dtype=float))
+    residuals = []
+    for begin, reference in pairs:
+        instants = []
+        for moment in (begin, reference):
+            later = falls[falls > moment]
+            if not len(later) or later[0] > time[-1]:
+                raise ValueError(f"no latching instant after {moment * 1e9:.2f} ns")
+            instants.append(later[0])
+        values = np.interp(instants, time, signal)
+        residuals.append((values[0] - values[1]) / gain)
+    return residuals
+
+
+def overshoot(time, signal, begin, end, rest):
+    """Largest excursion of a step response past its final value (taken at rest), against the
+    direction of the step that starts at begin, as a share of the step; 0 when it never passes."""
+    time, signal = _trace(time, signal)
+    if not time[0] <= begin < end <= time[-1] or not time[0] <= rest <= time[-1]:
+        raise ValueError(f"window {begin} to {end} and rest {rest} must lie within the record")
+    initial, final = np.interp([begin, rest], time, signal)
+    height = initial - final
+    if height == 0:
+        raise ValueError("the signal does not step")
+    inside = signal[(time >= begin) & (time <= end)]
+    return max(0.0, float(np.max((final - inside) / height)))
+
+
+def gain_response(frequency, gain):
+    """Low-frequency gain, peaking in dB above it (0 or more), the frequency of the peak, and the
+    -3 dB frequency, interpolated on a log scale, of a gain magnitude against frequency."""
+    frequency, gain = _trace(frequency, gain)
+    if len(frequency) < 2 or np.any(np.diff(frequency) <= 0) or frequency[0] <= 0 or not gain[0] > 0:
+        raise ValueError("a response needs rising positive frequencies and a positive low-frequency gain")
+    peak = int(np.argmax(gain))
+    peaking_db = 20 * math.log10(gain[peak] / gain[0])
+    below = np.flatnonzero(gain < gain[0] / math.sqrt(2))
+    below = below[below > peak]
+    if not len(below):
+        raise ValueError("the gain never falls 3 dB below its low-frequency value")
+    index = below[0]
+    target = math.log(gain[0] / math.sqrt(2))
+    low, high = math.log(gain[index - 1]), math.log(gain[index])
+    share = (target - low) / (high - low)
+    bandwidth = math.exp(math.log(frequency[index - 1]) + share * (math.log(frequency[index]) - math.log(frequency[index - 1])))
+    return float(gain[0]), peaking_db, float(frequency[peak]), bandwidth

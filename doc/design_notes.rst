@@ -461,3 +461,106 @@ at ff_cold) and a symmetric load with an NMOS mirror (230 to 280 ps at tt) all r
 but broke the delay, in scratch copies of the converter bench. The triode state is the converter's
 held output and no row of the plan covers it; the converter pairs' column of the headroom table
 shows it.
+
+Front-end memory after a full-scale step
+----------------------------------------
+
+With I stepped from +600 mV to +2 mV at the pins on the extracted core at ss_hot, the input
+buffer's output swung from +482 mV to -293 mV 0.3 ns after the step, and at the next latching
+instant channel 0's gain-stage output still held the sign of the full-scale input, so comparator
+0 decided wrong in both signs at ss_hot and ss_cold. decision_1mv did not see it, because each of
+its 1 mV steps follows a full-scale step of the opposite sign, to which an overshoot adds
+overdrive. The plan's budget is 0.3 mV of error at the pins 1.8 ns after a 600 mV step.
+
+The front-end bench (benches/front_end.py) steps the pins from 600 mV to zero along each channel's
+direction in both signs, three clocks at full scale and four at zero, starting 0.35 ns after a
+falling clock edge as the decision bench does. It takes each channel's gain-stage output at the
+latching instant (the falling crossing of the latch clock) less its value four clocks later, and
+refers it to the pins through the channel's small-signal gain from dc points at +/-2 mV. It also
+prints the buffer's overshoot after each step and its gain against frequency from an ac run with
+the whole circuit as its load. On commit 0822c70 at ss_hot it gave a residual of 15.8 mV (channel
+0), a buffer overshoot of 61 % and a buffer gain that peaked 4.9 dB above its low-frequency 0.82
+near 1 GHz.
+
+The cause is the buffer's split tail. Each 1920/2 um tail put 1.8 pF of drain junction on its
+source (operating point at ss_hot), which bypasses the degeneration resistor above a few hundred
+megahertz, so the buffer's gain rose to about gm RL. After a full-scale step the source
+capacitance holds the old source voltages, one side of the pair turns off and the other
+overdrives. The tails' width was set for headroom at the 600 mV peak, and their length for
+matching: at a given saturation voltage the drain capacitance grows with the length, while the
+tail-current mismatch, which the degeneration turns into offset, falls with it.
+
+An ac run of the whole front end on the extracted core at ss_hot then showed the remaining slow
+pole. With the tails shrunk until the buffer no longer peaked, the sum nodes of the preamplifier
+(838 ohm loads, the gain stages' 40/0.5 um gates and 35 to 39 fF of extracted wire) limited the
+front end to 0.69 GHz (unit pairs to sum, 0.68 GHz; gain stage, 1.43 GHz), and the residual
+stayed near 1 mV. Speeding up the sum nodes would need more unit current (the power row has 1.2
+mW left), smaller gain-stage gates (more offset) or lower loads (less gain ahead of the
+comparator, more offset at the pins), and a change to the drawn core. The buffer's tail
+capacitance is therefore kept on purpose, at the size whose zero lies on the sum nodes' pole, so
+that the buffer's small high-frequency lift cancels their slow settling. Both time constants are
+res_high_po resistance times capacitance, so they move together over the resistor corners.
+
+Every attempt below was run with ``signoff sim signoff/boophase.toml front_end`` on scratch copies
+that differ only in the input buffer, with the extracted core (residual in mV at the pins, largest
+over the four channels and eight steps; overshoot of the buffer output). The buffer also took a
+240/0.5 um pair, a 2.85/5.4 um degeneration resistor (the gain of 0.8 kept at the 600 mV peak) and
+four 5.73/27.25 um load strips a side, chosen in a scratch Monte Carlo run of the buffer alone over
+60 seeds at tt, where they keep its own offset at 1.29 mV sigma against 1.30 mV before.
+
+.. list-table::
+   :header-rows: 1
+
+   * - tails
+     - residual ss_hot
+     - residual ss_cold
+     - overshoot ss_hot
+   * - 1920/2 um (commit 0822c70)
+     - 15.8
+     - not run
+     - 61 %
+   * - 780/0.8 um
+     - 1.37
+     - 0.83
+     - 1.6 %
+   * - 820/0.85 um
+     - 0.94
+     - 0.56
+     - 3.5 %
+   * - 860/0.9 um
+     - 0.51
+     - 0.29
+     - 5.6 %
+   * - 888/0.925 um (kept)
+     - 0.275
+     - 0.173
+     - 7.0 %
+   * - 900/0.9375 um
+     - 0.276
+     - 0.261
+     - 7.6 %
+   * - 960/1 um
+     - 0.94
+     - not run
+     - 10.7 %
+   * - 1060/1.1 um
+     - 2.12
+     - not run
+     - 15.9 %
+
+The kept tails also leave more headroom at the 600 mV peak (0.141 V above saturation at ss_hot
+against 0.120 V, headroom bench of benches/crossings.toml), and the buffer's lower small-signal
+gain (0.80 against 0.82 at ss_hot) raised the slope ratio at 600 mV to 0.475 or more at the four
+corners, against 0.418. The residual changes by about 1 mV at the pins for 0.1 um of tail length
+at ss_hot, and its best value is set by the spread between channels (the I and Q buffers see
+different extracted wiring), so the margin to 0.3 mV is small. The drawing of the buffer must
+keep wire capacitance on the source nodes small against the 0.6 pF of each tail's drain, and the
+front-end bench must be run again on the drawn buffer.
+
+In the offsets bench the buffer's share of each channel's offset fell from 1.99, 2.12, 1.58 and
+1.39 mV sigma at the pins to 1.20, 1.20, 1.06 and 1.06 mV (tt, 20 samples, ``signoff sim
+signoff/boophase.toml offsets`` on commit 0822c70 and on the repaired buffer). The two extra
+load strips a side change the order in which ngspice draws the mismatch of every later device,
+so the shares of the preamplifier and comparators are a fresh draw: the channel totals moved from
+3.90, 5.89, 3.11 and 2.78 mV to 3.87, 4.04, 2.76 and 4.02 mV, channel 3 through its unit pairs and
+loads (2.15 to 2.94 mV).

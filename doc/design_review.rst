@@ -7,7 +7,9 @@ first whole circuit gave findings M1 to M8. The clock delay line added for M7 ch
 architecture, so it was reviewed again the same way, by a reader given only the specification,
 the plan and the change, which gave D1 to D5. The plan's sections on the whole macro, the offset
 trim and the run time were reviewed once more in the same way, which gave T1 to T6, and a review
-of the signed-off design and its runs gave N1 to N8, and its CI run N9. This table keeps each finding with its
+of the signed-off design and its runs gave N1 to N8, and its CI run N9. A look at the
+waveforms of the whole circuit after a full-scale step and a review of the two-core CI gave F1
+to F4. This table keeps each finding with its
 failing case, its fix in the design and the bench or test that covers it. "Open" means that the
 covering part is not built yet.
 
@@ -347,3 +349,28 @@ covering part is not built yet.
        made, and leaves the skew unprinted when one is missing; the new row core_decisions (8
        of 8) takes the fault.
      - the core's faults in ``bash .ci/run``; at tt the faulted copy gave 6 decisions
+   * - F1
+     - After a 600 mV step to 2 mV on I at ss_hot (extracted core), the input buffer's output
+       swung to -293 mV and channel 0's gain-stage output still had the wrong sign at the next
+       latching instant, so both signs were decided wrong at ss_hot and ss_cold. decision_1mv
+       passed, because its small steps follow full-scale steps of the opposite sign.
+     - serious
+     - The buffer's 1920/2 um split tails put 1.8 pF on each source, which bypassed the
+       degeneration (4.9 dB of peaking near 1 GHz). The tails are 888/0.925 um, sized so that
+       the buffer's zero sits on the pole of the preamplifier's sum nodes (design notes). A
+       buffer tail drawn at L 2 um is planted as the fault buffer_tail_length.
+     - front_end_residual (0.3 mV at the pins, ss_hot and ss_cold, extracted core) with the
+       front-end bench, and decision_1mv_same_sign (0 wrong, ss_hot and ss_cold)
+   * - F2
+     - The plan's converter row was listed as open in signoff/pending because the plan said the
+       pair stays saturated, while the headroom bench finds the gain-side device in triode.
+     - minor
+     - The plan's converter row now states that triode is the converter's held state; the row
+       is dropped from signoff/pending.
+     - the headroom bench of ``make crossings``
+   * - F4
+     - The layout pictures drew outlines only, so devices could not be told from routes.
+     - minor
+     - layout/picture.py draws filled shapes in the kit's own KLayout colours and fill patterns,
+       read from the kit's layer properties file, with the block names boxed.
+     - doc/core_layout.png, made by ``python3 layout/picture.py``

@@ -1,7 +1,10 @@
 """Usage: python3 doc/plots.py COMMIT, after make signoff and make datasheet-runs on that commit, or
 python3 doc/plots.py COMMIT --model-run FOLDER [--agreement-run FOLDER] to redraw the curve against
 input frequency alone from a run of the model bench at tt (signoff sim signoff/boophase.toml model
---corner tt --out FOLDER), with the transistor point from a run of the agreement bench at tt."""
+--corner tt --out FOLDER), with the transistor point from a run of the agreement bench at tt, or
+python3 doc/plots.py COMMIT --front-end BEFORE_COMMIT BEFORE AFTER to draw the input buffer's gain
+and the step response of the front end from two runs of the front-end bench at ss_hot (signoff sim
+signoff/boophase.toml front_end --corner ss_hot --out FOLDER), the first on BEFORE_COMMIT."""
 
 import argparse
 import csv
@@ -10,6 +13,7 @@ import sys
 from pathlib import Path
 
 import matplotlib
+import numpy as np
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
@@ -18,9 +22,11 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
+import front_end
 import model
 from boophase.measures import IncompleteResult
 from boophase.parameters import read_parameters
+from boophase.waveforms import falling_edges, read_wrdata
 
 SIGNOFF = ROOT / "build" / "signoff" / "boophase" / "spec"
 DATASHEET = ROOT / "build" / "datasheet" / "spec"
@@ -122,6 +128,42 @@ def mismatch_curve(values, source):
     return [("pa_mismatch", f"sample {sample}", f"{pa:.2f}") for sample, pa in samples]
 
 
+def front_end_curves(runs):
+    """The input buffer's gain against frequency and channel 0's gain-stage output after the +600 mV
+    step along I, referred to the pins, for each (label, run folder) at ss_hot."""
+    figure, (gain_axes, step_axes) = plt.subplots(1, 2, figsize=(9, 3.4))
+    _, events = front_end.schedule()
+    direction, sign, first, last = events[0]
+    begin = front_end.START + first * front_end.bench.PERIOD
+    for label, folder in runs:
+        run = folder / "spec" / "front_end" / "ss_hot"
+        response = read_wrdata(run / "front_end_ac.dat", ["buffer"])
+        gain_axes.semilogx(response["time"] / 1e9, 20 * np.log10(response["buffer"]), label=label)
+        data = read_wrdata(run / "front_end.dat", front_end.SAVED)
+        log = (run / "command.log").read_text()
+        gain = float(re.search(r"^ +0 +(\S+) ", log, re.MULTILINE)[1])
+        time = data["time"]
+        output = (data["v(xdut.xcore.o0p)"] - data["v(xdut.xcore.o0n)"]) / gain
+        reference = np.interp(front_end.START + last * front_end.bench.PERIOD, time, output)
+        window = (time > begin - 0.2e-9) & (time < begin + 3e-9)
+        step_axes.plot(1e9 * (time[window] - begin), 1000 * (output[window] - reference), label=label)
+        latch = falling_edges(time, data["v(xdut.xcore.latchp)"] - data["v(xdut.xcore.latchn)"])
+        instant = latch[latch > begin][0]
+    step_axes.axvline(1e9 * (instant - begin), color="grey", linestyle=":", label="latching instant")
+    step_axes.axhspan(-0.3, 0.3, color="grey", alpha=0.3, label="0.3 mV")
+    step_axes.set_ylim(-20, 20)
+    step_axes.set_xlabel("time after the step (ns)")
+    step_axes.set_ylabel("channel 0 at the pins (mV)")
+    step_axes.set_title("+600 mV to zero on I, ss_hot")
+    step_axes.legend(fontsize=8)
+    gain_axes.set_xlabel("frequency (GHz)")
+    gain_axes.set_ylabel("input buffer gain (dB)")
+    gain_axes.set_title("input buffer, ss_hot")
+    gain_axes.grid(True, which="both", alpha=0.3)
+    gain_axes.legend(fontsize=8)
+    return figure
+
+
 def read_curves():
     """The rows of doc/curves.csv by curve, and the source named for each curve in its header."""
     lines = CURVES.read_text().splitlines()
@@ -160,8 +202,17 @@ def main():
     parser.add_argument("commit", help="the commit that the runs were made on")
     parser.add_argument("--model-run", type=Path, help="a model bench's run folder at tt, for the frequency curve alone")
     parser.add_argument("--agreement-run", type=Path, help="an agreement bench's run folder at tt, for its transistor point")
+    parser.add_argument("--front-end", nargs=3, metavar=("BEFORE_COMMIT", "BEFORE", "AFTER"),
+                        help="two front-end bench run folders at ss_hot, the first on BEFORE_COMMIT")
     arguments = parser.parse_args()
     commit = arguments.commit
+
+    if arguments.front_end:
+        before_commit, before, after = arguments.front_end
+        runs = [(f"commit {before_commit}", Path(before)), (f"commit {commit}", Path(after))]
+        source = " and ".join(f"signoff sim signoff/boophase.toml front_end --corner ss_hot on {label}" for label, _ in runs)
+        save(front_end_curves(runs), "front_end.png", source)
+        return 0
 
     if arguments.model_run is None:
         if arguments.agreement_run is not None:

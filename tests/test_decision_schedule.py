@@ -17,20 +17,29 @@ def pin_vector(step):
     return i, q
 
 
-def test_every_small_decision_follows_a_full_scale_opposite_one():
+def small_steps(kind):
     steps = decision.schedule()
-    small = 0
     for index, step in enumerate(steps):
-        for channel, ((from_trip, volts), kind, wanted) in step.items():
-            if kind != "small":
-                continue
-            small += 1
-            assert from_trip and abs(volts) == pytest.approx(decision.SMALL)
-            assert wanted == int(volts > 0)
-            (_, before), previous_kind, _ = steps[index - 1][channel]
-            assert previous_kind == "full"
-            assert before == pytest.approx(-math.copysign(decision.FULL_SCALE, volts))
+        for channel, ((from_trip, volts), this_kind, wanted) in step.items():
+            if this_kind == kind:
+                (_, before), previous_kind, _ = steps[index - 1][channel]
+                yield from_trip, volts, wanted, previous_kind, before
+
+
+@pytest.mark.parametrize("kind, sign", [("opposite", -1), ("same", 1)])
+def test_every_small_decision_follows_a_full_scale_one_of_its_kind(kind, sign):
+    small = 0
+    for from_trip, volts, wanted, previous_kind, before in small_steps(kind):
+        small += 1
+        assert from_trip and abs(volts) == pytest.approx(decision.SMALL)
+        assert wanted == int(volts > 0)
+        assert previous_kind == "full"
+        assert before == pytest.approx(sign * math.copysign(decision.FULL_SCALE, volts))
     assert small == 64
+
+
+def test_timed_steps():
+    steps = decision.schedule()
     assert sum(1 for step in steps for _, kind, _ in step.values() if kind in ("rise", "fall")) == 8
 
 

@@ -1,9 +1,11 @@
+import math
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from boophase.waveforms import WrdataError, read_wrdata, rising_edges, sample_words
+from boophase.waveforms import (WrdataError, falling_edges, gain_response, overshoot, read_wrdata, rising_edges, sample_words,
+                                step_residuals)
 
 CASES = Path(__file__).parent / "cases"
 CODES = ["v(code0)", "v(code1)", "v(code2)", "v(code3)"]
@@ -237,3 +239,86 @@ def test_capture_windows_need_an_edge():
     # an edge with no clk_out rise after it is not a window
     with pytest.raises(ValueError):
         capture_windows({0: [2.5]}, [0.0, 2.0], [1.0], {0: {0}})
+
+
+# front-end settling
+
+STEP_TIME = np.linspace(0, 10 * NS, 10001)
+
+
+def settling(tau, height=0.6, start=1 * NS):
+    """A step from height to zero at start, decaying with time constant tau."""
+    return np.where(STEP_TIME < start, height, height * np.exp(-(STEP_TIME - start) / tau))
+
+
+def test_falling_edges_at_a_threshold():
+    signal = np.where(STEP_TIME < 2 * NS, 1.0, 0.0) + np.where(STEP_TIME < 5 * NS, 0.0, 1.0)
+    assert falling_edges(STEP_TIME, signal, 0.5) == pytest.approx([2 * NS], abs=1e-3 * NS)
+    assert rising_edges(STEP_TIME, signal, 0.5) == pytest.approx([5 * NS], abs=1e-3 * NS)
+
+
+def test_residual_of_an_exponential_step():
+    latch = np.array([0.5, 2.5, 4.5, 6.5, 8.5]) * NS
+    gain = 2.0
+    residuals = step_residuals(STEP_TIME, settling(0.5 * NS), latch, [(1 * NS, 6 * NS)], gain)
+    assert residuals == pytest.approx([0.6 * math.exp(-1.5 / 0.5) / gain], rel=1e-3)
+    # the sign follows the step and the reference is taken away
+    shifted = -settling(0.5 * NS) + 0.01
+    assert step_residuals(STEP_TIME, shifted, latch, [(1 * NS, 6 * NS)], gain)[0] == pytest.approx(-residuals[0], rel=1e-3)
+
+
+def test_residual_needs_a_latching_instant_and_a_gain():
+    with pytest.raises(ValueError, match="latching instant"):
+        step_residuals(STEP_TIME, settling(0.5 * NS), np.array([0.5, 2.5]) * NS, [(1 * NS, 6 * NS)], 2.0)
+    with pytest.raises(ValueError, match="gain"):
+        step_residuals(STEP_TIME, settling(0.5 * NS), np.array([2.5, 8.5]) * NS, [(1 * NS, 6 * NS)], 0.0)
+
+
+def test_overshoot_of_a_ringing_step():
+    start = 1 * NS
+    ringing = np.where(STEP_TIME < start, 1.0,
+                       np.exp(-(STEP_TIME - start) / NS) * np.cos(2 * math.pi * (STEP_TIME - start) / (2 * NS)))
+    # the first trough lies where tan(pi t / 1 ns) = -1 / pi, just ahead of half a period
+    trough = 1 - math.atan(1 / math.pi) / math.pi
+    expected = -math.exp(-trough) * math.cos(math.pi * trough)
+    assert expected == pytest.approx(0.387, abs=1e-3)
+    assert overshoot(STEP_TIME, ringing, start, 3 * NS, 9.9 * NS) == pytest.approx(expected, rel=1e-3)
+    assert overshoot(STEP_TIME, -ringing, start, 3 * NS, 9.9 * NS) == pytest.approx(expected, rel=1e-3)
+    assert overshoot(STEP_TIME, settling(0.5 * NS), start, 3 * NS, 9.9 * NS) == 0.0
+
+
+def test_overshoot_needs_a_step_inside_the_record():
+    with pytest.raises(ValueError, match="does not step"):
+        overshoot(STEP_TIME, np.zeros_like(STEP_TIME), 1 * NS, 3 * NS, 9 * NS)
+    with pytest.raises(ValueError, match="within the record"):
+        overshoot(STEP_TIME, settling(0.5 * NS), 1 * NS, 3 * NS, 11 * NS)
+
+
+FREQUENCY = np.logspace(7, 10, 301)
+
+
+def test_response_of_one_pole():
+    gain = 0.8 / np.sqrt(1 + (FREQUENCY / 1e9) ** 2)
+    dc, peaking, _, bandwidth = gain_response(FREQUENCY, gain)
+    assert dc == pytest.approx(0.8, rel=1e-3)
+    assert peaking == pytest.approx(0.0, abs=1e-3)
+    assert bandwidth == pytest.approx(1e9, rel=1e-2)
+
+
+def test_response_with_a_zero_below_its_pole():
+    # zero at 300 MHz, poles at 1 and 3 GHz: the gain rises before it falls
+    frequency = np.logspace(7, 11, 401)
+    ratio = 1j * frequency
+    gain = np.abs(0.8 * (1 + ratio / 3e8) / ((1 + ratio / 1e9) * (1 + ratio / 3e9)))
+    dc, peaking, peak, bandwidth = gain_response(frequency, gain)
+    assert peaking == pytest.approx(20 * math.log10(gain.max() / gain[0]), rel=1e-6)
+    assert peaking > 5
+    assert 3e8 < peak < 3e9
+    assert bandwidth > peak
+
+
+def test_response_needs_a_roll_off_and_rising_frequencies():
+    with pytest.raises(ValueError, match="never falls"):
+        gain_response(FREQUENCY, np.ones_like(FREQUENCY))
+    with pytest.raises(ValueError, match="rising"):
+        gain_response(FREQUENCY[::-1], np.ones_like(FREQUENCY))
