@@ -5,7 +5,7 @@ PYTHON_BASE ?= /usr/bin/python3
 
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup test layout phasor slope mismatch offsets decision model model_seeds agreement logic flow range mismatch-range crossings converter mismatch-extracted datasheet-runs plots signoff
+.PHONY: setup test layout phasor slope mismatch offsets decision front_end model model_seeds agreement logic flow range mismatch-range crossings converter mismatch-extracted datasheet-runs plots signoff
 
 setup: $(VENV)/ready
 
@@ -35,7 +35,7 @@ phasor: setup layout
 	signoff sim $(CONFIG) phasor --corner $(CORNER)
 	cat build/signoff/boophase.sim.phasor/spec/phasor/$(CORNER)_amp_0.1/phasor_states.txt
 
-slope mismatch offsets decision model model_seeds agreement: setup layout
+slope mismatch offsets decision front_end model model_seeds agreement: setup layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # the decoder's testbenches in Icarus, and its stock OpenROAD flow at the slow and fast corners

@@ -517,7 +517,7 @@ four 5.73/27.25 um load strips a side, chosen in a scratch Monte Carlo run of th
      - overshoot ss_hot
    * - 1920/2 um (commit 0822c70)
      - 15.8
-     - not run
+     - 9.88
      - 61 %
    * - 780/0.8 um
      - 1.37

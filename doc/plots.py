@@ -144,14 +144,15 @@ def front_end_curves(runs):
         gain = float(re.search(r"^ +0 +(\S+) ", log, re.MULTILINE)[1])
         time = data["time"]
         output = (data["v(xdut.xcore.o0p)"] - data["v(xdut.xcore.o0n)"]) / gain
-        reference = np.interp(front_end.START + last * front_end.bench.PERIOD, time, output)
-        window = (time > begin - 0.2e-9) & (time < begin + 3e-9)
-        step_axes.plot(1e9 * (time[window] - begin), 1000 * (output[window] - reference), label=label)
+        # referred to the value at the latching instant four clocks later, as the bench does
         latch = falling_edges(time, data["v(xdut.xcore.latchp)"] - data["v(xdut.xcore.latchn)"])
         instant = latch[latch > begin][0]
+        reference = np.interp(latch[latch > front_end.START + last * front_end.bench.PERIOD][0], time, output)
+        window = (time > begin - 0.2e-9) & (time < begin + 3e-9)
+        step_axes.plot(1e9 * (time[window] - begin), 1000 * (output[window] - reference), label=label)
     step_axes.axvline(1e9 * (instant - begin), color="grey", linestyle=":", label="latching instant")
     step_axes.axhspan(-0.3, 0.3, color="grey", alpha=0.3, label="0.3 mV")
-    step_axes.set_ylim(-20, 20)
+    step_axes.set_ylim(-5, 5)
     step_axes.set_xlabel("time after the step (ns)")
     step_axes.set_ylabel("channel 0 at the pins (mV)")
     step_axes.set_title("+600 mV to zero on I, ss_hot")
