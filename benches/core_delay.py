@@ -8,6 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from boophase import bench
 from boophase.measures import IncompleteResult, skew_ps
+from boophase.waveforms import read_wrdata, swing_levels, transition_times
 
 OVERDRIVE = 10e-3
 # steps change 0.35 ns after a falling clock edge, with 75 ps ramps
@@ -17,6 +18,9 @@ RAMP = 75e-12
 PATTERN = [-1, 1, -1, -1]
 # ngspice's error line for a measure that found no crossing in its window
 NO_CROSSING = r"Error: measure\s+output(\d)(rise|fall)\s+when\(WHEN\) : out of interval"
+LATCH = ["v(xcore.latchp)", "v(xcore.latchn)"]
+# latch clock edges are timed over whole periods from the middle of the first low clock phase
+LATCH_BEGIN = bench.FIRST_FALL + bench.PERIOD / 4
 
 DECK = """boophase core, clock-edge-to-decision delay of each channel at 10 mV
 .include {header}
@@ -49,9 +53,19 @@ xcore bip bin bqp bqn clk_p clk_n c0p c0n c1p c1n c2p c2n c3p c3n convp convn ib
 * the converters' input pairs, 3/0.15 um, on each output
 {loads}
 
+* the clock converter's input pair and the 10 fF wire estimate of boophase.sp on each first-stage
+* output; without them the latch clock's edges come out 11 ps faster than in the whole circuit at ss_hot
+xloadconvp 0 convp 0 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xloadconvn 0 convn 0 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xwireconvp convp 0 sky130_fd_pr__cap_mim_m3_1 w=2.24 l=2.24
+xwireconvn convn 0 sky130_fd_pr__cap_mim_m3_1 w=2.24 l=2.24
+
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 tran 5p {stop} 0 20p
+wrdata latch.dat {latch}
 let clock = v(clk_p) - v(clk_n)
 {measures}
 .endc
@@ -66,6 +80,20 @@ def waveform(levels, scale):
         start = FIRST_STEP + (index - 1) * bench.PERIOD
         points += [(start, levels[index - 1]), (start + RAMP, level)]
     return " ".join(f"{time:.4g} {scale * value:.6g}" for time, value in points)
+
+
+def latch_edges(path, stop):
+    """The latch clock's 20-80 % rise and 80-20 % fall times over every whole period of the run,
+    with its settled levels; every period must hold one edge of each."""
+    data = read_wrdata(path, LATCH)
+    periods = int((stop - LATCH_BEGIN) / bench.PERIOD)
+    end = LATCH_BEGIN + periods * bench.PERIOD
+    latch = data[LATCH[0]] - data[LATCH[1]]
+    levels = swing_levels(data["time"], latch, LATCH_BEGIN, end)
+    rises, falls = transition_times(data["time"], latch, *levels, LATCH_BEGIN, end)
+    if len(rises) != periods or len(falls) != periods:
+        raise IncompleteResult(f"expected {periods} rising and falling latch clock edges, got {len(rises)} and {len(falls)}")
+    return rises, falls, levels
 
 
 def main():
@@ -95,7 +123,7 @@ def main():
                       for channel in range(4) for side in "pn")
     deck = DECK.format(header=header, netlist=netlist, clock=bench.CLOCK, i_plus=waveform(i_levels, 0.5), i_minus=waveform(i_levels, -0.5),
                        q_plus=waveform(q_levels, 0.5), q_minus=waveform(q_levels, -0.5), loads=loads,
-                       stop=f"{stop:.4g}", measures="\n".join(outputs + measures))
+                       stop=f"{stop:.4g}", latch=" ".join(LATCH), measures="\n".join(outputs + measures))
     try:
         output = bench.run(folder, "core_delay", deck, expected=NO_CROSSING)
         found = re.findall(r"^delay (\d) (rise|fall) (\S+)$", output, re.MULTILINE)
@@ -111,11 +139,15 @@ def main():
             if not 0 < delay < 1000:
                 raise IncompleteResult(f"the {edge} decision of channel {channel} lies outside 0 to 1000 ps: {delay:.0f} ps")
             delays.append(delay)
-    except (RuntimeError, ValueError, IncompleteResult) as error:
+        rises, falls, levels = latch_edges(folder / "latch.dat", stop)
+    except (OSError, RuntimeError, ValueError, IncompleteResult) as error:
         print(f"core_delay: {error}")
         return 1
     print("clock to decision (ps), rising and falling by channel: " + " ".join(f"{delay:.0f}" for delay in delays))
     print(f"decisions = {len(delays)}")
+    print(f"latch clock (latchp - latchn) from {levels[0]:.3f} to {levels[1]:.3f} V, {len(rises)} rising and {len(falls)} falling edges timed")
+    print(f"latch_rise_ps = {1e12 * rises.max():.1f}")
+    print(f"latch_fall_ps = {1e12 * falls.max():.1f}")
     if missed:
         # a channel that makes no decision has no delay, so the skew is left unprinted and its row fails
         print("no decision within a clock period of the step (channel, edge): " + ", ".join(missed))

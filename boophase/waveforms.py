@@ -117,6 +117,57 @@ def sampling_delay(time, clock, latch_positive, latch_negative, begin, window):
     return decision_delay(time, latch, np.zeros_like(latch), False, falls[0], window)
 
 
+def swing_levels(time, signal, begin, end, points=4001):
+    """Settled low and high levels of a two-level signal between begin and end: the medians over
+    time of its values below and above the middle of its range."""
+    time, signal = _trace(time, signal)
+    if not np.all(np.isfinite(signal)):
+        raise ValueError("the signal holds a value that is not finite")
+    if not time[0] <= begin < end <= time[-1]:
+        raise ValueError(f"window {begin} to {end} lies outside the record {time[0]} to {time[-1]}")
+
+    # resampled on an even grid, because the solver's steps crowd into the edges
+    values = np.interp(np.linspace(begin, end, points), time, signal)
+    middle = (values.min() + values.max()) / 2
+    low, high = values[values < middle], values[values > middle]
+    if not len(low) or not len(high):
+        raise ValueError(f"the signal does not switch between {begin} and {end}")
+    return float(np.median(low)), float(np.median(high))
+
+
+def transition_times(time, signal, low, high, begin, end, fractions=(0.2, 0.8)):
+    """Rise and fall times in seconds between two fractions of the swing from low to high, as two
+    arrays, for every edge whose two crossings lie between begin and end.
+
+    A rise runs from the last upward crossing of the lower level to the upward crossing of the
+    upper level that follows it, and a fall from the last downward crossing of the upper level to
+    the downward crossing of the lower level. A glitch that crosses only one level is not an edge.
+    """
+    time, signal = _trace(time, signal)
+    if not np.all(np.isfinite(signal)):
+        raise ValueError("the signal holds a value that is not finite")
+    bottom, top = fractions
+    if not (high > low and 0 < bottom < top < 1):
+        raise ValueError(f"levels {low} to {high} with fractions {fractions} give no swing to time")
+    lower = low + bottom * (high - low)
+    upper = low + top * (high - low)
+
+    # crossings as (time, order, level, direction); order keeps a zero-time edge in sequence
+    events = []
+    for level, threshold in ((0, lower), (1, upper)):
+        events += [(t, level, level, 1) for t in rising_edges(time, signal, threshold)]
+        events += [(t, -level, level, -1) for t in rising_edges(time, -signal, -threshold)]
+    events = sorted(event for event in events if begin <= event[0] <= end)
+
+    rises, falls = [], []
+    for (start, _, level0, sense0), (stop, _, level1, sense1) in zip(events, events[1:]):
+        if sense0 == sense1 == 1 and (level0, level1) == (0, 1):
+            rises.append(stop - start)
+        elif sense0 == sense1 == -1 and (level0, level1) == (1, 0):
+            falls.append(stop - start)
+    return np.array(rises), np.array(falls)
+
+
 def sample_words(time, clock, codes, vdd, delay):
     """Four-bit words taken at each rising clock edge plus the delay.
 

@@ -1,3 +1,4 @@
+import math
 from pathlib import Path
 
 import numpy as np
@@ -237,3 +238,103 @@ def test_capture_windows_need_an_edge():
     # an edge with no clk_out rise after it is not a window
     with pytest.raises(ValueError):
         capture_windows({0: [2.5]}, [0.0, 2.0], [1.0], {0: {0}})
+
+
+# rise and fall times
+
+PS = 1e-12
+
+
+def trapezoid(rise, fall, periods=4, period=2000 * PS, low=-0.4, high=0.4):
+    """A clock that ramps linearly from low to high in rise and back in fall, starting low."""
+    times, values = [0.0], [low]
+    for index in range(periods):
+        start = index * period + 500 * PS
+        times += [start, start + rise, start + period / 2, start + period / 2 + fall]
+        values += [low, high, high, low]
+    times.append(periods * period)
+    values.append(low)
+    return np.array(times), np.array(values)
+
+
+def test_linear_edges_give_sixty_percent_of_each_ramp():
+    from boophase.waveforms import transition_times
+
+    time, signal = trapezoid(100 * PS, 250 * PS)
+    rises, falls = transition_times(time, signal, -0.4, 0.4, 0.0, time[-1])
+    assert rises / PS == pytest.approx([60.0] * 4)
+    assert falls / PS == pytest.approx([150.0] * 4)
+
+
+def test_other_fractions_of_the_swing():
+    from boophase.waveforms import transition_times
+
+    time, signal = trapezoid(100 * PS, 250 * PS)
+    rises, falls = transition_times(time, signal, -0.4, 0.4, 0.0, time[-1], fractions=(0.1, 0.9))
+    assert rises / PS == pytest.approx([80.0] * 4)
+    assert falls / PS == pytest.approx([200.0] * 4)
+
+
+def test_single_pole_edges_take_tau_ln4():
+    from boophase.waveforms import swing_levels, transition_times
+
+    # a 0.42 V square wave through 60 ps, edges at 1 and 2 ns, sampled every 0.5 ps
+    tau = 60 * PS
+    time = np.arange(0.0, 3000 * PS, 0.5 * PS)
+    after_rise = np.clip(time - 1000 * PS, 0.0, None)
+    after_fall = np.clip(time - 2000 * PS, 0.0, None)
+    signal = 0.1 + 0.42 * ((1 - np.exp(-after_rise / tau)) - (1 - np.exp(-after_fall / tau)))
+    low, high = swing_levels(time, signal, 500 * PS, 2500 * PS)
+    assert (low, high) == pytest.approx((0.1, 0.52), abs=1e-3)
+    rises, falls = transition_times(time, signal, low, high, 0.0, time[-1])
+    assert rises / PS == pytest.approx([tau * math.log(4) / PS], rel=2e-3)
+    assert falls / PS == pytest.approx([tau * math.log(4) / PS], rel=2e-3)
+
+
+def test_levels_are_the_plateaus_not_the_overshoot():
+    from boophase.waveforms import swing_levels
+
+    time = np.array([0.0, 1.0, 1.1, 1.2, 2.0, 2.1, 2.2, 3.0]) * 1e-9
+    signal = np.array([-0.3, -0.3, 0.5, 0.3, 0.3, -0.5, -0.3, -0.3])
+    assert swing_levels(time, signal, 0.0, 3e-9) == pytest.approx((-0.3, 0.3), abs=1e-3)
+
+
+def test_ringing_and_glitches_are_not_edges():
+    from boophase.waveforms import transition_times
+
+    # ringing through the lower level before the rise, a dip through only the upper level after it
+    time = np.array([0.0, 1.0, 1.1, 1.2, 1.3, 1.4, 2.0, 2.1, 2.2, 3.0])
+    signal = np.array([0.0, 0.0, 0.3, 0.1, 0.3, 1.0, 1.0, 0.6, 1.0, 1.0])
+    rises, falls = transition_times(time, signal, 0.0, 1.0, 0.0, 3.0)
+    # the rise starts at the last upward crossing of 0.2 (1.25) and ends at 0.8 (1.3714)
+    assert rises == pytest.approx([1.3 + 0.1 * 0.5 / 0.7 - 1.25])
+    assert len(falls) == 0
+
+
+def test_edges_outside_the_window_are_left_out():
+    from boophase.waveforms import transition_times
+
+    time, signal = trapezoid(100 * PS, 250 * PS)
+    # the window opens after the first rise has passed its lower level and closes within the third
+    rises, falls = transition_times(time, signal, -0.4, 0.4, 530 * PS, 4550 * PS)
+    assert len(rises) == 1 and len(falls) == 2
+
+
+def test_edges_need_a_valid_record():
+    from boophase.waveforms import swing_levels, transition_times
+
+    time, signal = trapezoid(100 * PS, 250 * PS)
+    broken = signal.copy()
+    broken[3] = np.nan
+    with pytest.raises(ValueError):
+        transition_times(time, broken, -0.4, 0.4, 0.0, time[-1])
+    with pytest.raises(ValueError):
+        swing_levels(time, broken, 0.0, time[-1])
+    with pytest.raises(ValueError):
+        transition_times(time[:-1], signal, -0.4, 0.4, 0.0, time[-1])
+    with pytest.raises(ValueError):
+        transition_times(time, signal, 0.4, -0.4, 0.0, time[-1])
+    with pytest.raises(ValueError):
+        swing_levels(time, np.full_like(time, 0.2), 0.0, time[-1])
+    with pytest.raises(ValueError):
+        swing_levels(time, signal, 0.0, 2 * time[-1])

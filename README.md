@@ -171,7 +171,7 @@ everything that failed is on the list of open items, signoff/pending, which CI p
 | model_seeds | command | the model bench's parameters and the mismatch bench's eight trip angles in one transient of the same mismatch sample, and the model on a slow turn of 3600 clocks (0.1 deg a clock) | 1.0 to 1.6 min a sample, 3 samples |
 | logic | command, no corners | Icarus: tb/decoder_tb.sv (every valid word after every word, every bubble, reset from every state, a turning phasor from the model) and tb/reset_tb.sv (no unknown output at any clock edge after reset) | under 1 s |
 | flow | command, no corners | ngspice runs of the capture flip-flop at ss 125 C and ff -40 C for code's input delays against clk_out, the stock OpenROAD flow for sky130hd with slow and fast repair, and OpenSTA at each corner with a 5 % derate and the propagated clock | 0.8 to 0.9 min |
-| core_delay | command (core configuration) | the core alone, driven from 405 ohm at vdd - 0.3 V and loaded by converter input pairs; the decisions made within a clock period of eight 10 mV steps, and each channel's clock-edge-to-decision delay | 0.4 to 0.5 min a corner |
+| core_delay | command (core configuration) | the core alone, driven from 405 ohm at vdd - 0.3 V and loaded by converter input pairs, with the clock converter's input pair and its 10 fF wire estimate on the first clock stage's outputs; the decisions made within a clock period of eight 10 mV steps, each channel's clock-edge-to-decision delay, and the slowest 20-80 % rise and 80-20 % fall of the latch clock (latchp - latchn) over 16 clock periods | 0.4 to 0.5 min a corner |
 | headroom | command (outside CI) | operating point of the whole circuit with 600 mV on I and the clock static in each phase; vds - vdsat of every tail, signal pair and clock pair | seconds |
 | power | command (outside CI) | the blocks of the whole circuit on separate supplies during a 100 mV phasor, core blocks as schematics; mean power of each block | 1 min |
 | converter | deck (outside CI) | bias, clock buffer, four comparators (one deciding alternate 100 mV inputs), a data converter into a flip-flop's D pin, the clock converter into the delay line and four clock pins; each converter's rising and falling delay from its input's crossing, duty cycle, the sampling edge to D, clk_out after clk_p and each converter's supply power | 8 s a corner |
