@@ -20,17 +20,19 @@ xm2 convp clk_n tail1 vss sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=8 ad=6.96 as=8.
 xm3 tail1 ibias vss vss sky130_fd_pr__nfet_01v8 w=144 l=0.5 nf=36 ad=20.88 as=22.04 pd=154.44 ps=163.02
 
 * stage 2
-* 214 ohm shared level shift, 0.3 V at 1.4 mA
-xr5 vdd shift vss sky130_fd_pr__res_high_po w=2.85 l=0.621
-* 286 ohm, 0.4 V swing a side at 1.4 mA
-xr6 shift latchp vss sky130_fd_pr__res_high_po w=2.85 l=1.253
-xr7 shift latchn vss sky130_fd_pr__res_high_po w=2.85 l=1.253
-* 16 um pair, wider adds drain capacitance to the latch clock lines
-xm4 latchp convn tail2 vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-xm5 latchn convp tail2 vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-* 1.4 mA tail, 28 times the diode, for the eight clock pairs and the route; sized for 30 fF a
-* side, while the drawn core's extraction puts 57 and 59 fF of wire on latchp and latchn, on
-* which the core's skew and decision rows are judged
-xm6 tail2 ibias vss vss sky130_fd_pr__nfet_01v8 w=336 l=0.5 nf=84 ad=48.72 as=49.88 pd=360.36 ps=368.94
+* 180 ohm shared level shift, 0.3 V at 1.67 mA; 5.73 um wide, because at 2.85 um the heads would
+* make up two thirds of it
+xr5 vdd shift vss sky130_fd_pr__res_high_po w=5.73 l=1.885
+* 205 ohm, 0.34 V swing a side at 1.67 mA. The latch clock edges at ss_hot grow with this
+* resistor (133 ps at 286 ohm into the extracted latch lines and eight clock pairs), so it is
+* held near 200 ohm for 113 ps.
+xr6 shift latchp vss sky130_fd_pr__res_high_po w=2.85 l=0.54
+xr7 shift latchn vss sky130_fd_pr__res_high_po w=2.85 l=0.54
+* 20 um pair switches 1.67 mA on the first stage's swing; a wider one slows the first stage
+xm4 latchp convn tail2 vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+xm5 latchn convp tail2 vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+* 1.67 mA tail, 33 times the diode, so that the smaller load still swings 0.37 V at ss_hot (0.42 V
+* at 1.4 mA and 286 ohm); 100 fingers split evenly over the two drawn rows
+xm6 tail2 ibias vss vss sky130_fd_pr__nfet_01v8 w=400 l=0.5 nf=100 ad=58 as=59.16 pd=429 ps=437.58
 
 .ends clock_buffer

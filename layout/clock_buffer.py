@@ -9,17 +9,17 @@ SIZES = {
     "xm1": (48, 0.15, 8),
     "xm2": (48, 0.15, 8),
     "xm3": (144, 0.5, 36),
-    "xm4": (16, 0.15, 4),
-    "xm5": (16, 0.15, 4),
-    "xm6": (336, 0.5, 84),
+    "xm4": (20, 0.15, 4),
+    "xm5": (20, 0.15, 4),
+    "xm6": (400, 0.5, 100),
     "xm7": (12, 0.5, 3),
     "xr1": (2, 2),
     "xr2": (2, 2),
     "xr3": (1.41, 1.69),
     "xr4": (1.41, 1.69),
-    "xr5": (2.85, 0.621),
-    "xr6": (2.85, 1.253),
-    "xr7": (2.85, 1.253),
+    "xr5": (5.73, 1.885),
+    "xr6": (2.85, 0.54),
+    "xr7": (2.85, 0.54),
 }
 TAIL_ROWS = 2
 WIDE = 1.0
@@ -118,7 +118,10 @@ def draw(layout, taps=None):
     loads2 = dv.res_high_po(cell, pair2.bbox.left - 2.5, y, w, l, count=2)
     w, l = SIZES["xr5"]
     shape = dv.probe(dv.res_high_po, w, l)
-    shift = dv.res_high_po(cell, loads2.bbox.right + 1.3, loads2["b1"].bottom - shape["b"].bottom, w, l)
+    # the level shift is longer than the loads, so its lower head reaches down beside the pair and
+    # must clear the latchp strap
+    shift_x = max(loads2.bbox.right + 1.3, latchp_strap_x + WIDE / 2 + 1.0)
+    shift = dv.res_high_po(cell, shift_x, loads2["b1"].bottom - shape["b"].bottom, w, l)
 
     # outline
     right = max(diode.bbox.right, tail2[-1].bbox.right, shift.bbox.right, latchp_strap_x + WIDE / 2) + 1.5
