@@ -26,9 +26,9 @@ xrln4 vdd outn vss sky130_fd_pr__res_high_po w=5.73 l=27.25
 * placed on the pole of the preamplifier's sum nodes so that a full-scale step settles at the
 * comparators in one clock. The residual swings by about 1 mV at the pins for 0.1 um of tail length
 * at ss 125 c, and 1920/2 um tails (1.8 pF) left 16 mV.
-xm3 sp ibias vss vss sky130_fd_pr__nfet_01v8 w=888 l=0.925 nf=88 ad=128.8 as=131.7 pd=913.5 ps=934.3
-xm4 sn ibias vss vss sky130_fd_pr__nfet_01v8 w=888 l=0.925 nf=88 ad=128.8 as=131.7 pd=913.5 ps=934.3
+xm3 sp ibias vss vss sky130_fd_pr__nfet_01v8 w=900 l=0.9375 nf=90 ad=130.5 as=133.4 pd=926.1 ps=946.7
+xm4 sn ibias vss vss sky130_fd_pr__nfet_01v8 w=900 l=0.9375 nf=90 ad=130.5 as=133.4 pd=926.1 ps=946.7
 
 * reference diode, 50 uA, at the tails' length and current density
-xm5 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=59.2 l=0.925 nf=6 ad=8.584 as=11.45 pd=60.94 ps=81.25
+xm5 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=60 l=0.9375 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
 .ends input_buffer

@@ -305,7 +305,8 @@ tap where it meets its rail. Sheet and cut resistances are the largest of Magic'
 for sky130A: 145 mohm/sq for met1 and met2, 56 mohm/sq for met3, and 15 ohm a via cut (8 ohm for
 via2). The currents are the static ones at balance from the drawn mirror ratios with 50 uA into
 each block's diode: unit tails 0.3 mA, shared loads 0.3 mA a side, gain-stage tails 0.45 mA,
-comparator tails 1.0 mA, clock stages 0.6 and 1.4 mA. With the straps held at the supply:
+comparator tails 1.0 mA, clock stages 0.6 and 1.67 mA. With the straps held at the supply
+(figures of the drawing after the clock buffer's re-size below):
 
 .. list-table::
    :header-rows: 1
@@ -317,14 +318,14 @@ comparator tails 1.0 mA, clock stages 0.6 and 1.4 mA. With the straps held at th
      - 19 uV
      - channel 0
    * - difference between the two loads of one pair
-     - 0.39 mV
-     - master loads of comparators 0 and 3
+     - 0.41 mV
+     - master loads of comparator 3
    * - the same for the shared loads and the gain-stage loads
      - 0.29 mV and 0.32 mV
      - channels 0 and 3
    * - largest drop from the straps to the middle of a row
-     - 9.7 mV
-     - clock buffer vdd rail (preamplifier 7.2 mV vdd, 7.1 mV vss)
+     - 14.6 mV
+     - clock buffer vdd rail (preamplifier 12.9 mV vdd, 9.0 mV vss)
 
 Each channel's two units sit symmetrically about the array's centre and the rails are fed from
 both ends, so the tails of one channel see almost the same rise; the residue comes from the gain
@@ -531,7 +532,7 @@ four 5.73/27.25 um load strips a side, chosen in a scratch Monte Carlo run of th
      - 0.51
      - 0.29
      - 5.6 %
-   * - 888/0.925 um (kept)
+   * - 888/0.925 um
      - 0.275
      - 0.173
      - 7.0 %
@@ -548,13 +549,36 @@ four 5.73/27.25 um load strips a side, chosen in a scratch Monte Carlo run of th
      - not run
      - 15.9 %
 
+The clock buffer's second stage was then re-sized (next entry), which moves the latching instant
+and the comparators' kickback, and the three best lengths were run again on the re-sized core:
+
+.. list-table::
+   :header-rows: 1
+
+   * - tails
+     - residual ss_hot
+     - residual ss_cold
+     - overshoot ss_hot
+   * - 888/0.925 um
+     - 0.293
+     - 0.149
+     - 7.0 %
+   * - 894/0.93125 um
+     - 0.243
+     - 0.193
+     - 7.3 %
+   * - 900/0.9375 um (kept)
+     - 0.234
+     - 0.239
+     - 7.6 %
+
 The kept tails also leave more headroom at the 600 mV peak (0.141 V above saturation at ss_hot
-against 0.120 V, headroom bench of benches/crossings.toml), and the buffer's lower small-signal
+and 0.123 V at ss_cold, against 0.120 and 0.113 V, headroom bench of benches/crossings.toml), and the buffer's lower small-signal
 gain (0.80 against 0.82 at ss_hot) raised the slope ratio at 600 mV to 0.475 or more at the four
 corners, against 0.418. The residual changes by about 1 mV at the pins for 0.1 um of tail length
 at ss_hot, and its best value is set by the spread between channels (the I and Q buffers see
 different extracted wiring), so the margin to 0.3 mV is small. The drawing of the buffer must
-keep wire capacitance on the source nodes small against the 0.6 pF of each tail's drain, and the
+keep wire capacitance on the source nodes small against the 0.85 pF of each tail's drain, and the
 front-end bench must be run again on the drawn buffer.
 
 In the offsets bench the buffer's share of each channel's offset fell from 1.99, 2.12, 1.58 and
@@ -564,3 +588,64 @@ load strips a side change the order in which ngspice draws the mismatch of every
 so the shares of the preamplifier and comparators are a fresh draw: the channel totals moved from
 3.90, 5.89, 3.11 and 2.78 mV to 3.87, 4.04, 2.76 and 4.02 mV, channel 3 through its unit pairs and
 loads (2.15 to 2.94 mV).
+
+Latch clock edges too slow into the extracted load
+--------------------------------------------------
+
+The clock buffer's second stage was sized for 30 fF of wire a side, while the drawn core puts 57
+to 61 fF of wire on each latch line, 16.6 fF of it between latchp and latchn, which counts twice
+for a differential edge. With the eight clock-pair gates that is about 220 fF a side, and at 1.4
+mA into 286 ohm the latch clock took 134 ps (20 to 80 % of the differential swing) at ss_hot in
+the whole circuit (model bench), against the plan's 120 ps. The core's delay bench read 11 ps less,
+because it left the first clock stage without the clock converter's input and its wire estimate;
+it now carries both, times both edges over 16 periods, and the core configuration bounds them at
+120 ps (rows core_latch_rise and core_latch_fall).
+
+Scratch runs of the core bench at ss_hot on copies of the extracted netlist with the stage's
+devices scaled showed that the edge follows the load resistor and the first stage's own edge.
+More current alone mostly restores swing, a wider pair slows the first stage, and a lower resistor
+alone leaves a 0.33 V swing with 4.3 % leakage in the off clock pair. The kept point was the
+first attempt:
+
+.. list-table::
+   :header-rows: 1
+
+   * - tail (mA)
+     - load (ohm)
+     - pair (um)
+     - rise and fall at ss_hot (ps)
+     - swing at ss_hot (V)
+   * - 1.4 (before)
+     - 286
+     - 16
+     - 133.2 and 132.4
+     - 0.422
+   * - 1.4
+     - 240
+     - 16
+     - 120.7 and 120.3
+     - 0.356
+   * - 1.4
+     - 210
+     - 24
+     - 110.1 and 109.5
+     - 0.329
+   * - 1.8
+     - 210
+     - 20
+     - 117.6 and 116.9
+     - 0.407
+   * - 1.67 (kept)
+     - 205
+     - 20
+     - 113.4 and 112.7
+     - 0.373
+
+The second stage now runs at 1.67 mA into 205 ohm loads with a 20 um pair, and a 180 ohm level
+shift keeps the clock high level at vdd - 0.3 V at tt. In ``signoff run signoff/core.toml`` on the
+re-sized core the edges are 113.3 and 112.4 ps at ss_hot, 95.9 and 95.5 ps at tt, 100.0 and 98.7 ps
+at ss_cold and 80.4 and 80.6 ps at ff_cold, and the model bench at ss_hot measured 114.4 and 113.4
+ps in the whole circuit. The phasor power at tt rose to 29.30 mW (0.51 mW more), the swing at
+ss_hot fell from 0.42 to 0.37 V, and the comparator tails keep 0.135 V or more above saturation at
+ss_hot (headroom bench). The decision bench at ss_hot gave no wrong decision, a skew of 11.8 ps
+and a hold window of 0.586 ns, which shrank because decisions now come about 12 ps earlier.

@@ -45,8 +45,8 @@ covering part is not built yet.
      - With a fixed iref, every I R drop on res_high_po grows by 1.20 at ss_hot, so a clock high
        level of vdd - 0.4 V leaves the master tail 0.03 V above saturation.
      - serious
-     - The clock high level is vdd - 0.3 V at tt (a 214 ohm shared level-shift resistor at
-       1.4 mA), and the clock pairs may switch in triode.
+     - The clock high level is vdd - 0.3 V at tt (a 180 ohm shared level-shift resistor at
+       1.67 mA), and the clock pairs may switch in triode.
      - skew and decision_1mv at ss_hot and ss_cold (decision bench); the headroom bench at the
        locked corners and the crossings of the ranges (``make crossings``)
    * - R4
@@ -368,6 +368,16 @@ covering part is not built yet.
      - The plan's converter row now states that triode is the converter's held state; the row
        is dropped from signoff/pending.
      - the headroom bench of ``make crossings``
+   * - F3
+     - The latch clock fell in about 134 ps (80 to 20 % of the differential swing) at ss_hot on
+       the extracted core against the plan's 120 ps, because the drawn latch lines carry 57 to
+       61 fF of wire a side against the 30 fF the second stage was sized for; the core's bench
+       timed it 11 ps fast, with the first clock stage unloaded.
+     - medium
+     - Second stage at 1.67 mA into 205 ohm loads with a 20 um pair (180 ohm level shift); the
+       core's bench loads the first stage as the whole circuit does and times both edges.
+     - core_latch_rise and core_latch_fall (120 ps, every corner, extracted core); 113.3 and
+       112.4 ps at ss_hot
    * - F4
      - The layout pictures drew outlines only, so devices could not be told from routes.
      - minor
