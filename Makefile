@@ -55,7 +55,7 @@ mismatch-range: setup layout
 CROSSINGS := ss_cold_typ,ff_hot_low_supply,ss_cold_passives_low,ff_hot_passives_high
 crossings: setup $(DECODER_VVP)
 	signoff sim benches/crossings.toml headroom --out build/crossings_headroom
-	signoff sim benches/crossings.toml phasor decision --corner $(CROSSINGS) --out build/crossings
+	signoff sim benches/crossings.toml phasor decision front_end --corner $(CROSSINGS) --out build/crossings
 
 # the delays and duty cycle of a data converter and the clock converter at every corner, outside CI
 converter: setup

@@ -61,8 +61,10 @@ DECK = """boophase model parameters: gains, trip points and delays
 {circuit}
 {stimulus}
 * KLU gave the same parameters as the default solver at tt on the extracted core, in four fifths
-* of the time
-.options klu
+* of the time. One mismatch sample's transient operating point failed every gmin and source
+* step and ran on as a pseudo-transient for over ten minutes; 1 Tohm from every node to ground
+* lets it converge at once.
+.options klu rshunt=1e12
 
 .control
 set num_threads=1

@@ -649,3 +649,17 @@ ps in the whole circuit. The phasor power at tt rose to 29.30 mW (0.51 mW more),
 ss_hot fell from 0.42 to 0.37 V, and the comparator tails keep 0.135 V or more above saturation at
 ss_hot (headroom bench). The decision bench at ss_hot gave no wrong decision, a skew of 11.8 ps
 and a hold window of 0.586 ns, which shrank because decisions now come about 12 ps earlier.
+
+A transient operating point that did not converge
+-------------------------------------------------
+
+With the repaired input buffer, the model_seeds bench of one mismatch sample did not finish: its
+transient's operating point failed dynamic and true gmin stepping and source stepping, fell back
+to ngspice's pseudo-transient operating point, and ran for over ten CPU minutes against the
+bench's 15 minute time-out (sample 3 with the final buffer, sample 2 with the 888/0.925 um
+tails, in the first CI run of this change, which was stopped). The same deck finished in under
+two minutes with any of three changes: 1 Tohm from every node to ground (rshunt), a reset ahead
+of the transient, or gmin at 1e-13 S. The comparators' latches give the circuit more than one dc
+solution, and which sample fails moves with small changes of the netlist. The model bench's deck
+(shared by model_seeds and agreement) now carries rshunt=1e12, whose 1 pA per volt is far below
+any bias current of the design.
