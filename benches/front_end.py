@@ -76,7 +76,7 @@ def gains_text():
 
 # gain of the I buffer from the pins with its whole load, comparators latched (clock held at its start level)
 AC = """alter @vi_from[acmag] = 1
-ac dec 20 10meg 20g
+ac dec 20 10meg 100g
 let buffer = mag((v(xdut.bip) - v(xdut.bin)) / (v(i_p) - v(i_n)))
 let front = mag(({front}) / (v(i_p) - v(i_n)))
 wrdata front_end_ac.dat buffer front
@@ -96,6 +96,10 @@ def schedule():
             events.append((direction, sign, len(steps), len(steps) + REST - 1))
             steps += [(direction, 0.0)] * REST
     return steps, events
+
+
+def bandwidth(frequency):
+    return f"at {frequency / 1e9:.2f} GHz" if frequency else "not reached up to 100 GHz"
 
 
 def main():
@@ -164,9 +168,9 @@ def main():
     for buffer, sign, value in shoots:
         print(f"buffer {buffer} overshoot after the {'+' if sign > 0 else '-'}600 mV step to zero: {100 * value:.1f} %")
     print(f"buffer gain {dc_gain:.3f} at 10 MHz, peak {peaking_db:+.2f} dB at {peak_hz / 1e6:.0f} MHz, "
-          f"-3 dB at {bandwidth_hz / 1e9:.2f} GHz")
+          f"-3 dB {bandwidth(bandwidth_hz)}")
     print(f"pins to gain stage 0: gain {front_gain:.2f} at 10 MHz, peak {front_peaking_db:+.2f} dB, "
-          f"-3 dB at {front_bandwidth_hz / 1e9:.2f} GHz")
+          f"-3 dB {bandwidth(front_bandwidth_hz)}")
     worst = max(rows, key=lambda row: abs(row[4]))
     print(f"largest residual: channel {worst[0]} after the {'+' if worst[2] > 0 else '-'}600 mV step along {45 * worst[1]} deg")
     print(f"cases_judged = {len(rows)}")

@@ -267,7 +267,9 @@ def overshoot(time, signal, begin, end, rest):
 
 def gain_response(frequency, gain):
     """Low-frequency gain, peaking in dB above it (0 or more), the frequency of the peak, and the
-    -3 dB frequency, interpolated on a log scale, of a gain magnitude against frequency."""
+    -3 dB frequency, interpolated on a log scale, of a gain magnitude against frequency; the last
+    is None where the gain stays within 3 dB of its low-frequency value over the whole sweep, as
+    a stage's capacitive feedthrough can hold it."""
     frequency, gain = _trace(frequency, gain)
     if len(frequency) < 2 or np.any(np.diff(frequency) <= 0) or frequency[0] <= 0 or not gain[0] > 0:
         raise ValueError("a response needs rising positive frequencies and a positive low-frequency gain")
@@ -276,7 +278,7 @@ def gain_response(frequency, gain):
     below = np.flatnonzero(gain < gain[0] / math.sqrt(2))
     below = below[below > peak]
     if not len(below):
-        raise ValueError("the gain never falls 3 dB below its low-frequency value")
+        return float(gain[0]), peaking_db, float(frequency[peak]), None
     index = below[0]
     target = math.log(gain[0] / math.sqrt(2))
     low, high = math.log(gain[index - 1]), math.log(gain[index])

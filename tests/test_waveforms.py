@@ -317,9 +317,16 @@ def test_response_with_a_zero_below_its_pole():
     assert bandwidth > peak
 
 
-def test_response_needs_a_roll_off_and_rising_frequencies():
-    with pytest.raises(ValueError, match="never falls"):
-        gain_response(FREQUENCY, np.ones_like(FREQUENCY))
+def test_response_that_never_falls_has_no_bandwidth():
+    # a pole at 1 GHz with a feedthrough that holds the gain at 0.8 of its low-frequency value
+    gain = np.abs(0.5 * (0.8 + 0.2 / (1 + 1j * FREQUENCY / 1e9)))
+    dc, peaking, _, bandwidth = gain_response(FREQUENCY, gain)
+    assert dc == pytest.approx(0.5, rel=1e-3)
+    assert peaking == pytest.approx(0.0, abs=1e-3)
+    assert bandwidth is None
+
+
+def test_response_needs_rising_frequencies():
     with pytest.raises(ValueError, match="rising"):
         gain_response(FREQUENCY[::-1], np.ones_like(FREQUENCY))
 
