@@ -144,3 +144,38 @@ Ends of the input range
 core of commit 5bd51c5. All six runs had no code error, no decoder difference and a phase accuracy
 of 0 deg, at 23.85 to 33.46 mW (the power row binds at tt only; ``signoff sim`` judges it at every
 corner asked for, so the command ends with its two ff_cold runs over 30 mW and exits 1).
+
+Front-end settling
+------------------
+
+The input buffer was re-designed after the runs above (design notes, Front-end memory after a
+full-scale step), so the front-end bench was run at the four crossings with the core's schematic
+(``signoff sim benches/crossings.toml front_end``, circuit of commit fd69f42, bench of commit
+4501900). The phasor, decision and converter benches were not rerun at the crossings on this
+circuit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - residual at the pins (mV)
+     - input buffer overshoot
+     - buffer peaking (dB)
+   * - ss_cold_typ
+     - 0.177
+     - 11.8 %
+     - 1.47
+   * - ff_hot_low_supply
+     - 0.043
+     - 2.9 %
+     - 0.34
+   * - ss_cold_passives_low
+     - 0.046
+     - 10.1 %
+     - 1.38
+   * - ff_hot_passives_high
+     - 0.140
+     - 2.6 %
+     - 0.31
+
+Every crossing keeps the plan's 0.3 mV.

@@ -89,7 +89,7 @@ Operating conditions
 Results
 -------
 
-Every figure below comes from the sign-off run of commit 5bd51c5 (``bash .ci/run`` in a fresh
+Every figure below comes from the sign-off run of commit fd69f42 (``bash .ci/run`` in a fresh
 clone, whose ``signoff run`` of signoff/boophase.toml and signoff/core.toml both ended SIGNOFF
 PASS) unless its run column names another. Corners are tt (1.8 V, 27 C), ss_hot (ss, 1.62 V, 125
 C, high resistors and capacitors), ss_cold (the same at -40 C) and ff_cold (ff, 1.98 V, -40 C,
@@ -129,7 +129,7 @@ capacitance, the other blocks as schematics), the schematic, the model, or the r
      - 0 deg
      - ss_hot, ss_cold, ff_cold
      - extracted core
-     - ``make range``, commit 5bd51c5
+     - ``make range``, commit 5bd51c5 (before the front-end repair)
    * - PA at 100 mV (stretch)
      - 6 deg
      - 0 deg
@@ -138,7 +138,7 @@ capacitance, the other blocks as schematics), the schematic, the model, or the r
      - sign-off
    * - worst PA at 100 mV over 20 mismatch samples
      - 14 deg
-     - 8.2 deg (2.2 to 8.2)
+     - 7.5 deg (1.2 to 7.5)
      - tt
      - schematic
      - sign-off
@@ -147,22 +147,22 @@ capacitance, the other blocks as schematics), the schematic, the model, or the r
      - 8.0 deg (1.5 to 8.0)
      - tt
      - extracted core
-     - ``make mismatch-extracted``, commit 0f0702d
+     - ``make mismatch-extracted``, commit 0f0702d (before the front-end repair)
    * - worst PA at 30 mV over 20 mismatch samples, untrimmed
      - 10 deg (input range)
      - **28.8 deg, missed** (6.9 to 28.8; 13 of 20 samples above 10 deg)
      - tt
      - schematic
-     - ``make mismatch-range``, commit 0f0702d
+     - ``make mismatch-range``, commit 0f0702d (before the front-end repair)
    * - worst PA at 600 mV over 20 mismatch samples
      - 10 deg (input range)
      - 2.5 deg (0.6 to 2.5)
      - tt
      - schematic
-     - ``make mismatch-range``, commit 0f0702d
+     - ``make mismatch-range``, commit 0f0702d (before the front-end repair)
    * - clock-edge-to-decision skew at 10 mV
      - 100 ps
-     - 12.4 ps (6.5 to 12.4)
+     - 13.6 ps (7.1 to 13.6)
      - all four
      - extracted core
      - sign-off
@@ -172,15 +172,27 @@ capacitance, the other blocks as schematics), the schematic, the model, or the r
      - ss_hot, ss_cold
      - extracted core
      - sign-off
+   * - wrong decisions at 1 mV after full-scale decisions of the same sign, noiseless
+     - 0
+     - 0
+     - ss_hot, ss_cold
+     - extracted core
+     - sign-off
+   * - error at the pins at the latching instant after a 600 mV step to zero
+     - 0.3 mV (plan)
+     - 0.239 mV (0.234 to 0.239); 0.128 to 0.194 mV at tt and ff_cold
+     - ss_hot, ss_cold
+     - extracted core
+     - sign-off
    * - probability that a 1 mV decision is wrong, with the model's noise estimate
      - none
-     - 3.9 to 6.6 % (ss_hot), 1.3 to 1.5 % (ss_cold)
+     - 4.2 to 7.0 % (ss_hot), 1.4 to 1.7 % (ss_cold)
      - ss_hot, ss_cold
      - model parameters from the extracted core
      - sign-off
    * - PA by code density at 59.94 MHz, 100 mV
      - 10 deg
-     - 0.79 deg (0.26 to 0.79)
+     - 0.62 deg (0.26 to 0.62)
      - all four
      - model
      - sign-off
@@ -192,25 +204,25 @@ capacitance, the other blocks as schematics), the schematic, the model, or the r
      - sign-off
    * - model against the trip angles of the same mismatch sample, three samples
      - 3 deg
-     - 1.0 deg (0 to 1.0)
+     - 0.6 deg (0.2 to 0.6)
      - tt
      - model and schematic
      - sign-off
    * - supply power during the phasor turn at 100 mV
      - 30 mW
-     - 28.79 mW
+     - 29.26 mW
      - tt
      - extracted core
      - sign-off
    * - supply power during the phasor turn at 100 mV
      - none
-     - 24.76, 23.86, 33.39 mW
+     - 25.16, 24.24, 33.94 mW
      - ss_hot, ss_cold, ff_cold
      - extracted core
      - sign-off
    * - capture setup and hold windows
      - 0.5 ns each (plan)
-     - 1.000 ns and 0.603 ns
+     - 0.978 ns and 0.583 ns
      - all four
      - extracted core
      - sign-off
@@ -247,12 +259,12 @@ capacitance, the other blocks as schematics), the schematic, the model, or the r
 
 A PA of 0 deg means that every sector held exactly 25 of the 200 clocks of the phasor turn, which
 resolves each edge to 0.9 deg. The offset sigma of each channel at the pins over the 20 mismatch
-samples is 3.90, 5.89, 3.11 and 2.78 mV (schematic, tt), against a design budget of 3.8 mV a
-channel; channel 1 is over it.
+samples is 3.83, 3.93, 2.69 and 3.96 mV (schematic, tt), against a design budget of 3.8 mV a
+channel; channels 0, 1 and 3 are over it.
 
 **Untrimmed, boophase misses its 10 deg at 30 mV on most dice.** Each channel's offset moves its
-crossings by about offset / amplitude, so at 30 mV the 2.8 to 5.9 mV of offset sigma at the pins
-is worth 5 to 11 deg a sigma; only the offset trim of the plan, which is not built, closes it. At
+crossings by about offset / amplitude, so at 30 mV the 2.7 to 4.0 mV of offset sigma at the pins
+is worth 5 to 8 deg a sigma; only the offset trim of the plan, which is not built, closes it. At
 100 mV and above the untrimmed converter holds 10 deg on every sample run.
 
 The 1 mV decision row holds in noiseless transients. With noise, a decision 1 mV from the trip
@@ -348,22 +360,22 @@ sampling edge, near the next one.
      - ff_cold
      - source
    * - rising clk_p to rising clk_out
-     - 0.569 ns
-     - 0.821 ns
-     - 0.763 ns
-     - 0.401 ns
+     - 0.573 ns
+     - 0.826 ns
+     - 0.768 ns
+     - 0.403 ns
      - model bench (extracted core)
    * - capture setup window (last data edge to clk_out)
-     - 1.126 ns
-     - 1.326 ns
-     - 1.296 ns
-     - 1.000 ns
+     - 1.035 ns
+     - 1.165 ns
+     - 1.246 ns
+     - 0.978 ns
      - decision bench (extracted core)
    * - capture hold window (clk_out to next data edge)
-     - 0.748 ns
-     - 0.603 ns
-     - 0.616 ns
-     - 0.833 ns
+     - 0.734 ns
+     - 0.583 ns
+     - 0.598 ns
+     - 0.828 ns
      - decision bench (extracted core)
 
 The capture windows count only the data edges of decisions taken 1 mV or more from a channel's
@@ -394,11 +406,12 @@ register on clk_out with 0.4 ns of setup and 10 fF of load.
 Power
 -----
 
-The power bench (``make datasheet-runs`` on commit 5bd51c5) puts each block on its own supply
-during a 100 mV phasor at tt, with the core's blocks as schematics. Its total, 28.77 mW, agrees
-with the sign-off phasor's 28.79 mW on the extracted core in the sign-off run of the same commit.
-The current-mode blocks draw a constant current, so the power hardly moves with the input (28.79
-to 28.85 mW from 30 to 600 mV in the same datasheet runs).
+The power bench (``signoff sim benches/datasheet.toml power --corner tt``, the power half of ``make
+datasheet-runs``, on commit 4501900) puts each block on its own supply during a 100 mV phasor at
+tt, with the core's blocks as schematics. Its total, 29.24 mW, agrees with the sign-off phasor's
+29.26 mW on the extracted core in the sign-off run of commit fd69f42, whose circuits are the same.
+The current-mode blocks draw a constant current, so the power hardly moves with the input (29.26
+to 29.31 mW from 30 to 600 mV in the same sign-off run).
 
 .. list-table::
    :header-rows: 1
@@ -408,13 +421,13 @@ to 28.85 mW from 30 to 600 mV in the same datasheet runs).
    * - bias, with iref
      - 1.58
    * - input buffers (two)
-     - 5.55
+     - 5.51
    * - preamplifier (eight unit pairs, four gain stages)
      - 8.14
    * - comparators (four)
      - 7.25
    * - clock buffer
-     - 3.65
+     - 4.15
    * - converters (five)
      - 2.37
    * - clock delay line
@@ -422,17 +435,30 @@ to 28.85 mW from 30 to 600 mV in the same datasheet runs).
    * - capture flip-flops (four)
      - 0.09
    * - total
-     - 28.77
+     - 29.24
 
-The phasor power at the other corners is 24.76 mW (ss_hot), 23.86 mW (ss_cold) and 33.39 mW
+The phasor power at the other corners is 25.16 mW (ss_hot), 24.24 mW (ss_cold) and 33.94 mW
 (ff_cold, 1.98 V), where no limit applies. The decoder's power is not included.
 
 Curves
 ------
 
-The curves are drawn by doc/plots.py (``make plots COMMIT=5bd51c5``) from the sign-off run and the
-datasheet runs of commit 5bd51c5, and their numbers are in doc/curves.csv, which the same script
-writes.
+The curves are drawn by doc/plots.py, and their numbers are in doc/curves.csv, which the same
+script writes. The amplitude, code-density and mismatch curves come from the sign-off run and the
+datasheet runs of commit 5bd51c5 (``make plots COMMIT=5bd51c5``), before the input buffer's repair
+and the clock buffer's re-size, and were not redrawn. The frequency curve comes from the model
+and agreement benches of the sign-off run of commit fd69f42, and the front-end curves from two
+runs of the front-end bench at ss_hot (file headers of doc/curves.csv and the commands in
+doc/plots.py).
+
+.. image:: front_end.png
+
+The input buffer's gain against frequency with the whole circuit as its load, and channel 0's
+gain-stage output referred to the pins after a step from 600 mV to zero on I, at ss_hot on the
+extracted core, before the repair (commit 0822c70) and after it (commit 361975c, with the tails at
+888/0.925 um and the clock buffer as before; the kept 900/0.9375 um tails gave 0.234 mV at ss_hot
+in the sign-off run of commit fd69f42). The residual at the latching instant went from 15.8 mV to
+under 0.3 mV.
 
 .. image:: pa_amplitude.png
 
@@ -442,7 +468,7 @@ tt. Every sector held 25 of the 200 clocks at all six amplitudes.
 .. image:: pa_frequency.png
 
 Phase accuracy against input frequency: the model by code density over 4096 samples with the tt
-parameters of the sign-off run, taken from the extracted core (its input pole is fitted at 59.94
+parameters of the sign-off run of commit fd69f42, taken from the extracted core (its input pole is fitted at 59.94
 MHz), and the transistors' phasor turn at 2.5 MHz, the only transistor point.
 
 .. image:: code_density.png
@@ -509,8 +535,8 @@ Every parameter comes from transistor benches of the blocks at the corner being 
    * - clk_out delay
      - rising edge of clk_p to rising edge of clk_out in the same transient
 
-At tt the model bench of the sign-off run of commit 5bd51c5 gave these parameters, on the extracted
-core. The noise is the rms value at the comparator input, 0.50 mV at the pins for channel 0.
+At tt the model bench of the sign-off run of commit fd69f42 gave these parameters, on the extracted
+core. The noise is the rms value at the comparator input, 0.51 mV at the pins for channel 0.
 
 .. list-table::
    :header-rows: 1
@@ -524,40 +550,43 @@ core. The noise is the rms value at the comparator input, 0.50 mV at the pins fo
      - d (ps)
      - tau (ps)
    * - 0 (I)
-     - 3.453
+     - 3.351
      - 0.000
-     - 0.086
-     - 1.71
-     - 95.5
-     - 187.8
-     - 174.5
+     - 0.754
+     - 1.70
+     - 86.4
+     - 178.1
+     - 377.2
    * - 1 (I+Q)
-     - 1.848
-     - 1.848
-     - 0.196
-     - 1.47
-     - 95.5
-     - 196.0
-     - 168.0
+     - 1.785
+     - 1.785
+     - 0.063
+     - 1.45
+     - 86.4
+     - 186.7
+     - 370.5
    * - 2 (Q)
      - 0.000
-     - 3.453
-     - 0.259
-     - 1.73
-     - 95.5
-     - 187.9
-     - 163.4
+     - 3.351
+     - 0.084
+     - 1.71
+     - 86.4
+     - 177.9
+     - 365.8
    * - 3 (Q-I)
-     - -1.848
-     - 1.848
-     - 0.196
-     - 1.47
-     - 95.5
-     - 196.0
-     - 164.5
+     - -1.785
+     - 1.785
+     - 0.063
+     - 1.46
+     - 86.4
+     - 186.5
+     - 367.0
 
-The sampling delay a_k is 115.0, 104.2 and 77.6 ps at ss_hot, ss_cold and ff_cold, and the
-decision delays 235 to 245, 199 to 204 and 148 to 154 ps. The agreement bench of the same run
+The sampling delay a_k is 103.9, 95.4 and 70.5 ps at ss_hot, ss_cold and ff_cold, and the
+decision delays 226 to 239, 187 to 194 and 139 to 145 ps. The input pole is about twice as slow as
+before the input buffer's repair (174.5 ps for channel 0 at tt in the sign-off run of commit
+5bd51c5), because the old buffer's peaking near 1 GHz lifted the front end's high-frequency gain.
+The agreement bench of the same run
 took these parameters and the transistors' phasor turn at 100 mV, both on the extracted core, and
 the model's PA on that turn equals theirs (0 deg).
 
@@ -570,14 +599,14 @@ What is not verified
 - The extraction holds capacitance only: wire resistance and supply drop are not simulated. The
   static drop on the core's rails is a hand estimate from the drawn widths (``python3
   layout/rails.py``: the two tails of a channel differ by 19 uV at most, the two loads of a pair by
-  0.39 mV).
+  0.41 mV).
 - The mismatch samples in the sign-off run use the core's schematic. On the extracted core they
   were run outside CI with ``make mismatch-extracted`` on commit 0f0702d (1.5 to 8.0 deg over the
-  20 samples at 100 mV).
+  20 samples at 100 mV), before the front-end repair, and not since.
 - Untrimmed, the converter misses 10 deg at 30 mV on most dice: ``make mismatch-range`` on commit
   0f0702d (tt, core schematic) gave 6.9 to 28.8 deg over the 20 samples, 13 of them above 10 deg.
   The offset trim that is to close it is not built. At 600 mV the same run gave 0.6 to 2.5 deg.
-  Mismatch was run at tt only.
+  Mismatch was run at tt only, and the range ends were not rerun after the front-end repair.
 - Transistor noise is absent from every transient, so the 1 mV decision row holds for a
   noiseless circuit only; with the model's noise estimate a 1 mV decision is wrong at the rate
   given under Results. The model's noise is an estimate from .noise of the tracking comparator,
@@ -586,9 +615,16 @@ What is not verified
   from the model, whose input pole is fitted at 59.94 MHz.
 - The crossings of supply, temperature, process and passives outside the four locked corners were
   run with ``make crossings`` (commit 5bd51c5, core schematic); ss at 1.98 V and 125 C was not
-  run. An earlier hand estimate from the windows of an older circuit and bench put the capture
+  run. After the front-end repair only the front-end bench was run there (0.043 to 0.177 mV
+  against 0.3 mV, core schematic); the phasor and decision benches were not rerun at the
+  crossings. An earlier hand estimate from the windows of an older circuit and bench put the capture
   setup window there at about 0.56 ns; it was not redone.
 - The decoder runs as RTL under d_cosim in the whole-circuit benches, with bridge delays taken
   from the cell library's typical corner; its gate-level netlist is not simulated.
-- The plan's offset budget of 3.8 mV a channel is missed by channel 1 (5.89 mV) and by channel 0
-  (3.90 mV).
+- The plan's offset budget of 3.8 mV a channel is missed by channels 0, 1 and 3 (3.83, 3.93 and
+  3.96 mV).
+- The front end settles to the plan's 0.3 mV within one clock only through a designed cancellation:
+  the input buffer's tail capacitance places a zero on the pole of the preamplifier's sum nodes.
+  The residual moves by about 1 mV at the pins for 0.1 um of tail length at ss_hot, and the
+  margin is 0.06 mV at ss_cold. The input buffer is not drawn yet, so the wire capacitance of its
+  source nodes, which adds to the tails', is not in these figures.

@@ -574,20 +574,20 @@ and the comparators' kickback, and the three best lengths were run again on the 
 
 The kept tails also leave more headroom at the 600 mV peak (0.141 V above saturation at ss_hot
 and 0.123 V at ss_cold, against 0.120 and 0.113 V, headroom bench of benches/crossings.toml), and the buffer's lower small-signal
-gain (0.80 against 0.82 at ss_hot) raised the slope ratio at 600 mV to 0.475 or more at the four
-corners, against 0.418. The residual changes by about 1 mV at the pins for 0.1 um of tail length
+gain (0.80 against 0.82 at ss_hot) raised the slope ratio at 600 mV to 0.476 or more at the four
+corners (sign-off run of commit fd69f42), against 0.418. The residual changes by about 1 mV at the pins for 0.1 um of tail length
 at ss_hot, and its best value is set by the spread between channels (the I and Q buffers see
 different extracted wiring), so the margin to 0.3 mV is small. The drawing of the buffer must
 keep wire capacitance on the source nodes small against the 0.85 pF of each tail's drain, and the
 front-end bench must be run again on the drawn buffer.
 
 In the offsets bench the buffer's share of each channel's offset fell from 1.99, 2.12, 1.58 and
-1.39 mV sigma at the pins to 1.20, 1.20, 1.06 and 1.06 mV (tt, 20 samples, ``signoff sim
-signoff/boophase.toml offsets`` on commit 0822c70 and on the repaired buffer). The two extra
-load strips a side change the order in which ngspice draws the mismatch of every later device,
-so the shares of the preamplifier and comparators are a fresh draw: the channel totals moved from
-3.90, 5.89, 3.11 and 2.78 mV to 3.87, 4.04, 2.76 and 4.02 mV, channel 3 through its unit pairs and
-loads (2.15 to 2.94 mV).
+1.39 mV sigma at the pins to 1.19, 1.19, 1.05 and 1.04 mV (tt, 20 samples; ``signoff sim
+signoff/boophase.toml offsets`` on commit 0822c70, and the sign-off run of commit fd69f42). The
+two extra load strips a side change the order in which ngspice draws the mismatch of every later
+device, so the shares of the preamplifier and comparators are a fresh draw: the channel totals
+moved from 3.90, 5.89, 3.11 and 2.78 mV to 3.83, 3.93, 2.69 and 3.96 mV, channel 3 through its
+unit pairs and loads (2.15 to 2.94 mV sigma).
 
 Latch clock edges too slow into the extracted load
 --------------------------------------------------

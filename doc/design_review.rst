@@ -356,11 +356,12 @@ covering part is not built yet.
        passed, because its small steps follow full-scale steps of the opposite sign.
      - serious
      - The buffer's 1920/2 um split tails put 1.8 pF on each source, which bypassed the
-       degeneration (4.9 dB of peaking near 1 GHz). The tails are 888/0.925 um, sized so that
+       degeneration (4.9 dB of peaking near 1 GHz). The tails are 900/0.9375 um, sized so that
        the buffer's zero sits on the pole of the preamplifier's sum nodes (design notes). A
        buffer tail drawn at L 2 um is planted as the fault buffer_tail_length.
-     - front_end_residual (0.3 mV at the pins, ss_hot and ss_cold, extracted core) with the
-       front-end bench, and decision_1mv_same_sign (0 wrong, ss_hot and ss_cold)
+     - front_end_residual (0.3 mV at the pins, ss_hot and ss_cold, extracted core; 0.234 and
+       0.239 mV in the CI run of commit fd69f42) with the front-end bench, and
+       decision_1mv_same_sign (0 wrong, ss_hot and ss_cold)
    * - F2
      - The plan's converter row was listed as open in signoff/pending because the plan said the
        pair stays saturated, while the headroom bench finds the gain-side device in triode.

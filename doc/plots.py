@@ -203,6 +203,8 @@ def main():
     parser.add_argument("commit", help="the commit that the runs were made on")
     parser.add_argument("--model-run", type=Path, help="a model bench's run folder at tt, for the frequency curve alone")
     parser.add_argument("--agreement-run", type=Path, help="an agreement bench's run folder at tt, for its transistor point")
+    parser.add_argument("--run-name", help="the name of the run that made --model-run and --agreement-run, such as "
+                                           "'the sign-off run of commit X', in place of their signoff sim commands")
     parser.add_argument("--front-end", nargs=3, metavar=("BEFORE_COMMIT", "BEFORE", "AFTER"),
                         help="two front-end bench run folders at ss_hot, the first on BEFORE_COMMIT")
     arguments = parser.parse_args()
@@ -239,6 +241,8 @@ def main():
             transistor = [figure_value(log, "transistor_pa_deg")]
             run += f" and its transistor point from signoff sim signoff/boophase.toml agreement --corner tt --out {arguments.agreement_run}"
         run += f", of commit {commit}"
+        if arguments.run_name:
+            run = f"the model and agreement benches at tt of {arguments.run_name}"
         sources["pa_frequency_model"] = run
         curves["pa_frequency_model"] = frequency_curve(arguments.model_run / "spec" / "model" / TT_RUN,
                                                        transistor, run)
