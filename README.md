@@ -215,7 +215,7 @@ notes); with the model deck's rshunt it took 1.0 min.
 | of it, `signoff run signoff/core.toml`: rows / planted faults | 0.6 min / 0.6 min | |
 | `bash .ci/run` in a fresh clone of commit b8b4961, before the front-end repair, the same way | 14.8 min | 84.0 min (4,972 s user, 66 s system) |
 | `bash .ci/run` in a fresh clone of commit 8e65e64 (before the mismatch and phasor step limits) | 35.3 min | 206 min (12,260 s user, 106 s system) |
-FINAL_CI_ROW
+| `bash .ci/run` in a fresh clone of commit 1f2858a (the circuits and benches of fd69f42 but for the front-end bench's ac sweep; the commit after it changes this table only), the same way | 19.9 min | 109.8 min (6,514 s user, 75 s system); both SIGNOFF PASS, values.csv identical to fd69f42's |
 
 The front-end repair added the front-end bench (four corners and the planted fault's two) and
 doubled the decision bench's sequences, about 26 CPU minutes in all. At two runs at a time, the
