@@ -3,8 +3,6 @@ import os
 import sys
 from pathlib import Path
 
-import numpy as np
-
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from boophase import bench
@@ -21,6 +19,8 @@ GAIN_SPAN = 2e-3
 MAX_STEP = "20p"
 DIRECTIONS = 4
 SIGNS = (1, -1)
+# the buffer that each direction of a plain I or Q step drives
+BUFFERS = {0: ("I", "bip", "bin"), 2: ("Q", "bqp", "bqn")}
 
 DECK = """boophase front end, memory after full-scale steps
 .include {header}
@@ -42,8 +42,6 @@ set wr_vecnames
 {gains}
 {ac}
 save {saved}
-alter vi_from dc = 0
-alter vi_to dc = 0
 set emf_i = 0
 {body}
 wrdata front_end.dat {saved}
@@ -133,6 +131,7 @@ def main():
     time = data["time"]
     latch = falling_edges(time, data["v(xdut.xcore.latchp)"] - data["v(xdut.xcore.latchn)"])
     begins = [START + index * bench.PERIOD for index in range(len(steps))]
+    pairs = [(begins[first], begins[last]) for _, _, first, last in events]
     rows = []
     try:
         check_pin_amplitude(pin, FULL_SCALE)
@@ -142,17 +141,15 @@ def main():
             angle = math.radians(45 * channel)
             gain = gains[("gain_i", channel)] * math.cos(angle) + gains[("gain_q", channel)] * math.sin(angle)
             signal = data[f"v(xdut.xcore.o{channel}p)"] - data[f"v(xdut.xcore.o{channel}n)"]
-            pairs = [(begins[first], begins[last]) for _, _, first, last in events]
             for (direction, sign, _, _), residual in zip(events, step_residuals(time, signal, latch, pairs, gain)):
                 rows.append((channel, direction, sign, gain, residual))
         shoots = []
         for direction, sign, first, last in events:
-            if direction % 2:
+            if direction not in BUFFERS:
                 continue
-            name = "bip" if direction == 0 else "bqp"
-            buffer = data[f"v(xdut.{name})"] - data[f"v(xdut.{name[:2]}n)"]
-            shoots.append((name[1].upper(), sign, overshoot(time, buffer, begins[first], begins[first] + bench.PERIOD,
-                                                            begins[last])))
+            name, positive, negative = BUFFERS[direction]
+            buffer = data[f"v(xdut.{positive})"] - data[f"v(xdut.{negative})"]
+            shoots.append((name, sign, overshoot(time, buffer, begins[first], begins[first] + bench.PERIOD, begins[last])))
         dc_gain, peaking_db, peak_hz, bandwidth_hz = gain_response(response["time"], response["buffer"])
         front_gain, front_peaking_db, _, front_bandwidth_hz = gain_response(response["time"], response["front"])
     except (IncompleteResult, ValueError, IndexError) as error:
