@@ -128,8 +128,9 @@ class _Drawing:
         return db.DBox(snap(l + dx), snap(b + dy), snap(r + dx), snap(t + dy))
 
 
-def transistor_row(cell, x, y, w, l, nf, lvt=False, dummies=0, pattern=None, bus=0.5):
-    """Draw an nfet_01v8 (or _lvt) row at (x, y); terminals g, d, s, or ga, gb, da, db, s for a pattern like "abba"."""
+def transistor_row(cell, x, y, w, l, nf, lvt=False, dummies=0, pattern=None, bus=0.5, p=False):
+    """Draw an nfet_01v8 (or _lvt) row at (x, y), or with p a pfet_01v8 (or _lvt) row in its own n-well;
+    terminals g, d, s, or ga, gb, da, db, s for a pattern like "abba"."""
     finger = snap(w / nf)
     pitch = snap(l + 0.29)
     top = finger
@@ -170,7 +171,10 @@ def transistor_row(cell, x, y, w, l, nf, lvt=False, dummies=0, pattern=None, bus
 
     # diffusion and implants
     add("diff", first - 0.145, 0, last + 0.145, top)
-    add("nsdm", first - 0.27, -0.125, last + 0.27, top + 0.125)
+    add("psdm" if p else "nsdm", first - 0.27, -0.125, last + 0.27, top + 0.125)
+    if p:
+        # the well encloses the diffusion by 0.18 um; its tap is the caller's (ntap_bar)
+        add("nwell", first - 0.145 - 0.18, -0.18, last + 0.145 + 0.18, top + 0.18)
     if lvt:
         add("lvtn", first + 0.145 - 0.18, -0.18, last - 0.145 + 0.18, top + 0.18)
 
@@ -404,6 +408,20 @@ def tap_ring(cell, box, width=0.5, gap=0.5):
     rect(cell, "psdm", outer.left - 0.125, inner.bottom, inner.left + 0.125, inner.top)
     rect(cell, "psdm", inner.right - 0.125, inner.bottom, outer.right + 0.125, inner.top)
     return Device(outer.enlarged(0.125, 0.125), terminals)
+
+
+def ntap_bar(cell, box):
+    """Draw a straight n+ well tap with li1 and met1 over a box, in an n-well that encloses it by 0.18 um."""
+    rect(cell, "nwell", box.left - 0.18, box.bottom - 0.18, box.right + 0.18, box.top + 0.18)
+    rect(cell, "tap", box.left, box.bottom, box.right, box.top)
+    rect(cell, "li1", box.left, box.bottom, box.right, box.top)
+    rect(cell, "nsdm", box.left - 0.125, box.bottom - 0.125, box.right + 0.125, box.top + 0.125)
+    shapes = []
+    for layer, inset, size, space in (("licon", 0.12, 0.17, 0.17), ("mcon", 0.06, 0.17, 0.19)):
+        _cut_array(shapes, layer, box.left + inset, box.bottom + inset, box.right - inset, box.top - inset, size, space)
+    for layer, (l, b, r, t) in shapes:
+        rect(cell, layer, l, b, r, t)
+    return rect(cell, "met1", box.left, box.bottom, box.right, box.top)
 
 
 def tap_bar(cell, box):
