@@ -446,3 +446,20 @@ def tap_bar(cell, box):
     for layer, (l, b, r, t) in shapes:
         rect(cell, layer, l, b, r, t)
     return rect(cell, "met1", box.left, box.bottom, box.right, box.top)
+
+
+def cmos_row(cell, name, x, diff_edge, w, l, nf, p=False, lvt=False):
+    """A row drawn in a child cell named name, with its diffusion's lower edge (n) or upper edge (p) at diff_edge.
+
+    The p row is mirrored about its length, so that its source bus faces a vdd rail above it and its
+    drain bus and gate pad face down. Returns the terminal boxes and the bounding box in cell coordinates."""
+    layout = cell.layout()
+    child = layout.create_cell(name)
+    device = transistor_row(child, 0, 0, w, l, nf, lvt=lvt, p=p)
+    diff_bottom = device.fingers[0][0].bottom
+    if p:
+        trans = db.DTrans(db.DTrans.M0, db.DVector(x, diff_edge + diff_bottom))
+    else:
+        trans = db.DTrans(db.DVector(x, diff_edge - diff_bottom))
+    cell.insert(db.DCellInstArray(child.cell_index(), trans))
+    return {key: box.transformed(trans) for key, box in device.terminals.items()}, device.bbox.transformed(trans)
