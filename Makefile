@@ -26,9 +26,16 @@ $(DECODER_VVP): rtl/decoder.sv
 	echo '+timescale+1ps/1ps' > $(@D)/decoder.cmd
 	iverilog -g2012 -s decoder -c $(@D)/decoder.cmd -o $@ rtl/decoder.sv
 
-# the drawn core and its blocks, build/layout/*.gds, and the decoder for the whole-circuit runs
+PDK_ROOT ?= /opt/pdk
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+# the drawn macro and each of its blocks, build/layout/*.gds, the macro's abstract written by Magic,
+# and the decoder for the whole-circuit runs
 layout: setup $(DECODER_VVP)
-	python3 layout/core.py
+	python3 layout/boophase.py
+	rm -f build/layout/boophase.lef
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/lef.tcl > build/layout/lef.log 2>&1
+	grep -q "^MACRO boophase" build/layout/boophase.lef
 
 # the phasor turn at one corner, with the code sequence of the 100 mV run
 phasor: setup layout

@@ -20,7 +20,8 @@ def transistor_phasor(folder):
     header, netlist = bench.header()
     deck = (bench.ROOT / "benches" / "phasor.sp").read_text()
     title, body = deck.split("\n", 1)
-    body = body.replace(".include circuits/", f".include {bench.ROOT}/circuits/").replace("$ROOT", str(bench.ROOT))
+    body = body.replace(".include circuits/boophase.sp", bench.whole_circuit())
+    body = body.replace("$ROOT", str(bench.ROOT))
     deck = f"{title}\n.include {header}\n.include {netlist}\n.param amp={model.AMPLITUDE}\n{body}"
     output = bench.run(folder, "phasor", deck)
     return phasor_post.captured_words(folder, float(os.environ.get("SIGNOFF_VDD", "1.8"))), \

@@ -34,7 +34,7 @@ PAIRS = [(0, 2), (1, 3)]
 DECK = """boophase decision timing and 1 mV decisions
 .include {header}
 .include {netlist}
-.include {root}/circuits/boophase.sp
+{circuit}
 
 {stimulus}
 xdut i_p i_n q_p q_n clk_p clk_n iref code0 code1 code2 code3 clk_out vdd 0 boophase
@@ -178,7 +178,7 @@ def main():
     body.append(f"let stepend = stepend + {3 * SEQUENCE_STEP}\ndelete all\nstop when time > $&stepend\nresume")
 
     netlist_header, netlist = bench.header()
-    deck = DECK.format(header=netlist_header, netlist=netlist, root=bench.ROOT, stimulus=bench.STIMULUS,
+    deck = DECK.format(header=netlist_header, netlist=netlist, circuit=bench.whole_circuit(), stimulus=bench.STIMULUS,
                        code_loads=bench.CODE_LOADS, ratio=bench.RATIO, saved=" ".join(SAVED), body="\n".join(body))
     try:
         output = bench.run(folder, "decision", deck)

@@ -25,7 +25,7 @@ BUFFERS = {0: ("I", "bip", "bin"), 2: ("Q", "bqp", "bqn")}
 DECK = """boophase front end, memory after full-scale steps
 .include {header}
 .include {netlist}
-.include {root}/circuits/boophase.sp
+{circuit}
 
 {stimulus}
 xdut i_p i_n q_p q_n clk_p clk_n iref code0 code1 code2 code3 clk_out vdd 0 boophase
@@ -49,13 +49,18 @@ wrdata front_end.dat {saved}
 .end
 """
 
-SAVED = ["v(i_p)", "v(i_n)", "v(q_p)", "v(q_n)", "v(xdut.xcore.latchp)", "v(xdut.xcore.latchn)"]
-SAVED += [f"v(xdut.{node})" for node in ("bip", "bin", "bqp", "bqn")]
-SAVED += [f"v(xdut.xcore.o{channel}{side})" for channel in range(4) for side in "pn"]
+def saved():
+    names = ["v(i_p)", "v(i_n)", "v(q_p)", "v(q_n)", latch("p"), latch("n")]
+    names += [f"v(xdut.{node})" for node in ("bip", "bin", "bqp", "bqn")]
+    return names + [f"v({bench.node('xcore', f'o{channel}{side}')})" for channel in range(4) for side in "pn"]
+
+
+def latch(side):
+    return f"v({bench.node('xcore', f'latch{side}')})"
 
 
 def output(channel):
-    return f"v(xdut.xcore.o{channel}p) - v(xdut.xcore.o{channel}n)"
+    return f"v({bench.node('xcore', f'o{channel}p')}) - v({bench.node('xcore', f'o{channel}n')})"
 
 
 def gains_text():
@@ -114,22 +119,22 @@ def main():
     body.append(f"let stepend = stepend + {bench.PERIOD}\ndelete all\nstop when time > $&stepend\nresume")
 
     netlist_header, netlist = bench.header()
-    deck = DECK.format(header=netlist_header, netlist=netlist, root=bench.ROOT, stimulus=bench.STIMULUS,
+    deck = DECK.format(header=netlist_header, netlist=netlist, circuit=bench.whole_circuit(), stimulus=bench.STIMULUS,
                        code_loads=bench.CODE_LOADS, ratio=bench.RATIO, gains=gains_text(),
-                       ac=AC.format(front=output(0)), saved=" ".join(SAVED), body="\n".join(body))
+                       ac=AC.format(front=output(0)), saved=" ".join(saved()), body="\n".join(body))
     try:
         text = bench.run(folder, "front_end", deck)
         pin = bench.value(text, "pin_amplitude")
         gains = {(name, int(channel)): float(value) for name, channel, value in
                  (line.split() for line in text.splitlines() if line.startswith(("gain_i ", "gain_q ")))}
-        data = read_wrdata(folder / "front_end.dat", SAVED)
+        data = read_wrdata(folder / "front_end.dat", saved())
         response = read_wrdata(folder / "front_end_ac.dat", ["buffer", "front"])
     except (RuntimeError, ValueError, FileNotFoundError) as error:
         print(f"front_end: {error}")
         return 1
 
     time = data["time"]
-    latch = falling_edges(time, data["v(xdut.xcore.latchp)"] - data["v(xdut.xcore.latchn)"])
+    latch = falling_edges(time, data[latch("p")] - data[latch("n")])
     begins = [START + index * bench.PERIOD for index in range(len(steps))]
     pairs = [(begins[first], begins[last]) for _, _, first, last in events]
     rows = []
@@ -140,7 +145,7 @@ def main():
         for channel in range(4):
             angle = math.radians(45 * channel)
             gain = gains[("gain_i", channel)] * math.cos(angle) + gains[("gain_q", channel)] * math.sin(angle)
-            signal = data[f"v(xdut.xcore.o{channel}p)"] - data[f"v(xdut.xcore.o{channel}n)"]
+            signal = data[f"v({bench.node('xcore', f'o{channel}p')})"] - data[f"v({bench.node('xcore', f'o{channel}n')})"]
             for (direction, sign, _, _), residual in zip(events, step_residuals(time, signal, latch, pairs, gain)):
                 rows.append((channel, direction, sign, gain, residual))
         shoots = []

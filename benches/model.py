@@ -41,14 +41,17 @@ MAX_SEARCH_ANGLE_DEG = 45
 # The tracking master latch has a gain near 2. The noise bench's operating point can leave a comparator
 # regenerating (comparator 2 of the schematic at ff_cold, gain 41000), which makes its noise vanish.
 LATCH_GAIN_RANGE = (1.0, 10.0)
-# The H tree is extracted without resistance, so the four comparators share one latch clock net
-# in the extracted core as in the schematic.
-LATCH_CLOCK = {channel: ("v(xdut.xcore.latchp)", "v(xdut.xcore.latchn)") for channel in range(4)}
+def latch_clock():
+    """The H tree is extracted without resistance, so the four comparators share one latch clock net
+    in the extracted circuit as in the schematic."""
+    return {channel: (f"v({bench.node('xcore', 'latchp')})", f"v({bench.node('xcore', 'latchn')})") for channel in range(4)}
+
+
 TOP = bench.ROOT / "benches" / "model_top.sv"
 SOURCES = [bench.ROOT / "model" / "boophase_model.sv", bench.ROOT / "rtl" / "decoder.sv"]
 
 CIRCUIT = """{core}
-.include {root}/circuits/boophase.sp
+{whole}
 
 xdut i_p i_n q_p q_n clk_p clk_n iref code0 code1 code2 code3 clk_out vdd 0 boophase
 
@@ -112,13 +115,12 @@ set num_threads=1
 
 
 def channel_output(channel):
-    return f"v(xdut.xcore.o{channel}p) - v(xdut.xcore.o{channel}n)"
+    return f"v({bench.node('xcore', f'o{channel}p')}) - v({bench.node('xcore', f'o{channel}n')})"
 
 
-def master_nodes(channel, schematic_core):
-    """The master latch outputs; the extracted core keeps the schematic's names, flattened with _."""
-    joint = "." if schematic_core else "_"
-    return f"xdut.xcore.xcomparator{channel}{joint}masterp", f"xdut.xcore.xcomparator{channel}{joint}mastern"
+def master_nodes(channel):
+    """The master latch outputs; an extracted cell keeps the schematic's names, flattened with _."""
+    return bench.node("xcore", f"xcomparator{channel}", "masterp"), bench.node("xcore", f"xcomparator{channel}", "mastern")
 
 
 def weights_text():
@@ -220,13 +222,13 @@ def transient_end(half_bracket):
     return START + len(PAIRS) * pair_length(half_bracket)
 
 
-def noise_text(schematic_core):
+def noise_text():
     """Input pole of each channel from its phase lag at the test frequency, and each channel's noise at
     its comparator input: the master latch output noise while tracking, over the latch's own gain."""
     lines = ["op", "ac lin 3 1meg 59.9365meg"]
     for channel in range(4):
         lines += [f"let pin = v(i_p) - v(i_n)", f"let out = {channel_output(channel)}",
-                  "let master = v({}) - v({})".format(*master_nodes(channel, schematic_core)),
+                  "let master = v({}) - v({})".format(*master_nodes(channel)),
                   "let lag = cph(pin)[length(pin) - 1] - cph(pin)[0] - cph(out)[length(out) - 1] + cph(out)[0]",
                   f'echo "lag_i {channel} $&lag"',
                   "let latch_gain = mag(master[0]) / mag(out[0])", f'echo "latch_gain {channel} $&latch_gain"']
@@ -236,7 +238,7 @@ def noise_text(schematic_core):
                   "let lag = cph(pin)[length(pin) - 1] - cph(pin)[0] - cph(out)[length(out) - 1] + cph(out)[0]",
                   f'echo "lag_q {channel} $&lag"']
     for channel in range(4):
-        lines += ["noise v({}, {}) vq dec 20 1k 30g 0".format(*master_nodes(channel, schematic_core)),
+        lines += ["noise v({}, {}) vq dec 20 1k 30g 0".format(*master_nodes(channel)),
                   f'echo "master_noise {channel} $&onoise_total"', "setplot const"]
     return "\n".join(lines)
 
@@ -251,7 +253,7 @@ def parse(output, name, count):
 
 def deck_circuit(schematic_core):
     core = f".include {bench.ROOT}/circuits/core.sp" if schematic_core else ""
-    return CIRCUIT.format(core=core, root=bench.ROOT, code_loads=bench.CODE_LOADS)
+    return CIRCUIT.format(core=core, whole=bench.whole_circuit(), code_loads=bench.CODE_LOADS)
 
 
 def extract(folder, schematic_core, extra_body="", extra_stop=0.0, half_bracket=HALF_BRACKET):
@@ -260,7 +262,7 @@ def extract(folder, schematic_core, extra_body="", extra_stop=0.0, half_bracket=
     circuit = deck_circuit(schematic_core)
     saved = ["v(clk_p)", "v(clk_n)", "v(clk_out)"]
     saved += [f"v(xdut.c{channel}{side})" for channel in range(4) for side in "pn"]
-    saved += sorted({node for nodes in LATCH_CLOCK.values() for node in nodes})
+    saved += sorted({node for nodes in latch_clock().values() for node in nodes})
     stop = transient_end(half_bracket) + extra_stop
     body = [directions_text(), bench.start(START, f"{stop + STEP:.4g}", TMAX)]
     body += [search_text(pair, half_bracket) + "\n" + delay_text(pair) for pair in PAIRS]
@@ -269,7 +271,7 @@ def extract(folder, schematic_core, extra_body="", extra_stop=0.0, half_bracket=
                        ratio=bench.RATIO, weights=weights_text(), saved=" ".join(saved), body="\n".join(body))
     output = bench.run(folder, "parameters", deck)
     noise = bench.run(folder, "noise", NOISE_DECK.format(header=header, netlist=netlist, circuit=circuit,
-                                                         body=noise_text(schematic_core)))
+                                                         body=noise_text()))
 
     weight_i = parse(output, "weight_i", 4)
     weight_q = parse(output, "weight_q", 4)
@@ -315,7 +317,7 @@ def extract(folder, schematic_core, extra_body="", extra_stop=0.0, half_bracket=
             samplings, decisions = [], []
             for position, kind in ((1, "rise"), (2, "fall")):
                 begin = delays_begin + position * DELAY_STEP
-                latch_positive, latch_negative = LATCH_CLOCK[channel]
+                latch_positive, latch_negative = latch_clock()[channel]
                 sampling = sampling_delay(time, clock, data[latch_positive], data[latch_negative], begin,
                                           bench.PERIOD / 2)
                 if sampling is None:

@@ -1,6 +1,7 @@
 """Pieces shared by the command benches: 50 ohm sources, the clock, and one transient that a
 control-language search pauses, alters and resumes, two clocks or one clock a step."""
 
+import functools
 import os
 import re
 import subprocess
@@ -93,6 +94,32 @@ def start(first_end, stop_time, tmax=None):
 
 def header():
     return os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+
+
+@functools.lru_cache(maxsize=None)
+def extracted(netlist):
+    """Names of the cells that a netlist file holds as Magic extractions (flat)."""
+    return set(re.findall(r"^\* (\w+), extracted by Magic$", Path(netlist).read_text(), re.MULTILINE))
+
+
+def whole_circuit():
+    """The include that defines the boophase subcircuit, empty where the netlist holds the extracted top."""
+    _, netlist = header()
+    if "boophase" in extracted(netlist):
+        return ""
+    return f".include {ROOT}/circuits/boophase.sp"
+
+
+def node(*path):
+    """A net inside the whole circuit instance xdut by its schematic path, such as node("xcore", "latchp"),
+    named as ngspice names it: an extracted cell is flat, so the path below it joins with underscores."""
+    _, netlist = header()
+    flat = extracted(netlist)
+    if "boophase" in flat:
+        return "xdut." + "_".join(path)
+    if path[0] == "xcore" and "core" in flat:
+        return "xdut.xcore." + "_".join(path[1:])
+    return "xdut." + ".".join(path)
 
 
 def run(folder, name, deck, expected=None):

@@ -18,29 +18,4 @@ xcapture0 d0 clk_out code0 vdd vss capture_ff
 xcapture1 d1 clk_out code1 vdd vss capture_ff
 xcapture2 d2 clk_out code2 vdd vss capture_ff
 xcapture3 d3 clk_out code3 vdd vss capture_ff
-
-* estimated wire loads, 2 fF/um^2
-* buffer to the eight unit pairs, 20 fF a net
-xwbip bip vss sky130_fd_pr__cap_mim_m3_1 w=3.16 l=3.16
-xwbin bin vss sky130_fd_pr__cap_mim_m3_1 w=3.16 l=3.16
-xwbqp bqp vss sky130_fd_pr__cap_mim_m3_1 w=3.16 l=3.16
-xwbqn bqn vss sky130_fd_pr__cap_mim_m3_1 w=3.16 l=3.16
-* core to converters, 10 fF a net
-xwc0p c0p vss sky130_fd_pr__cap_mim_m3_1 w=2.24 l=2.24
-xwc0n c0n vss sky130_fd_pr__cap_mim_m3_1 w=2.24 l=2.24
-xwc1p c1p vss sky130_fd_pr__cap_mim_m3_1 w=2.24 l=2.24
-xwc1n c1n vss sky130_fd_pr__cap_mim_m3_1 w=2.24 l=2.24
-xwc2p c2p vss sky130_fd_pr__cap_mim_m3_1 w=2.24 l=2.24
-xwc2n c2n vss sky130_fd_pr__cap_mim_m3_1 w=2.24 l=2.24
-xwc3p c3p vss sky130_fd_pr__cap_mim_m3_1 w=2.24 l=2.24
-xwc3n c3n vss sky130_fd_pr__cap_mim_m3_1 w=2.24 l=2.24
-xwconvp convp vss sky130_fd_pr__cap_mim_m3_1 w=2.24 l=2.24
-xwconvn convn vss sky130_fd_pr__cap_mim_m3_1 w=2.24 l=2.24
-* converter to flip-flop, 5 fF
-xwd0 d0 vss sky130_fd_pr__cap_mim_m3_1 w=1.58 l=1.58
-xwd1 d1 vss sky130_fd_pr__cap_mim_m3_1 w=1.58 l=1.58
-xwd2 d2 vss sky130_fd_pr__cap_mim_m3_1 w=1.58 l=1.58
-xwd3 d3 vss sky130_fd_pr__cap_mim_m3_1 w=1.58 l=1.58
-* clk_out to the four flip-flops, 20 fF
-xwclk clk_out vss sky130_fd_pr__cap_mim_m3_1 w=3.16 l=3.16
 .ends boophase

@@ -13,7 +13,8 @@ KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "
 # cuts, implants and markers are left out, but rpm is kept because it tells the poly resistors
 # from the gates.
 SHOWN = ["72/20", "71/20", "70/20", "69/20", "68/20", "67/44", "67/20", "66/44", "65/44", "66/20", "65/20", "86/20"]
-BLOCKS = {"preamp": "preamplifier", "comparator": "comparator", "clock_buffer": "clock buffer"}
+BLOCKS = {"preamp": "preamplifier", "comparator": "comparator", "clock_buffer": "clock buffer", "bias": "bias",
+          "input_buffer": "input buffer", "cml_to_cmos": "converter", "clock_delay": "delay", "capture_ff": "flip-flop"}
 SIZE = 900
 LABEL_PIXELS = 11
 BOX, TEXT = db.LayerInfo(1000, 0), db.LayerInfo(1000, 1)
