@@ -1,6 +1,7 @@
 boophase capture flip-flop, clock to q into 12 fF
 .param period=2n
-.param edge=100p
+* a 225 ps ramp, 180 ps from 10 to 90 %, the slowest clk_out edge that the delay line's row allows
+.param edge=225p
 
 vsupply vdd 0 {vdd}
 
