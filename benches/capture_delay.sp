@@ -1,7 +1,7 @@
 boophase capture flip-flop, clock to q into 12 fF
 .param period=2n
-* a 225 ps ramp, 180 ps from 10 to 90 %, the slowest clk_out edge that the delay line's row allows
-.param edge=225p
+* a 200 ps ramp, 120 ps from 20 to 80 %, the slowest clk_out edge that the delay line's row allows
+.param edge=200p
 
 vsupply vdd 0 {vdd}
 
