@@ -1,4 +1,5 @@
 boophase macro, the eight sector centres in turn, three clocks each
+* differential EMF of 200 mV, about 100 mV peak at the terminated pins
 .param emf=0.2
 .param hold=6n
 .param t0=2n
@@ -6,14 +7,14 @@ boophase macro, the eight sector centres in turn, three clocks each
 vsupply vdd 0 {vdd}
 iref vdd iref 100u
 
-* sector index m steps every hold, I and Q at 22.5 + 45 m deg from 50 ohm sources, 1.1 V common mode
-vsector sector 0 pwl(0 0 {t0} 0 {t0 + 75p} 1 {t0 + hold} 1 {t0 + hold + 75p} 2 {t0 + 2*hold} 2 {t0 + 2*hold + 75p} 3
-+ {t0 + 3*hold} 3 {t0 + 3*hold + 75p} 4 {t0 + 4*hold} 4 {t0 + 4*hold + 75p} 5 {t0 + 5*hold} 5 {t0 + 5*hold + 75p} 6
-+ {t0 + 6*hold} 6 {t0 + 6*hold + 75p} 7)
-bip eip 0 v=1.1 + emf/4 * cos((22.5 + 45 * v(sector)) * pi / 180)
-bin ein 0 v=1.1 - emf/4 * cos((22.5 + 45 * v(sector)) * pi / 180)
-bqp eqp 0 v=1.1 + emf/4 * sin((22.5 + 45 * v(sector)) * pi / 180)
-bqn eqn 0 v=1.1 - emf/4 * sin((22.5 + 45 * v(sector)) * pi / 180)
+* sector m held until t0 + (m + 1) hold, I and Q at 22.5 + 45 m deg from 50 ohm sources, 1.1 V common mode
+vsector sector 0 pwl(0 0 {t0 + hold} 0 {t0 + hold + 75p} 1 {t0 + 2*hold} 1 {t0 + 2*hold + 75p} 2
++ {t0 + 3*hold} 2 {t0 + 3*hold + 75p} 3 {t0 + 4*hold} 3 {t0 + 4*hold + 75p} 4 {t0 + 5*hold} 4 {t0 + 5*hold + 75p} 5
++ {t0 + 6*hold} 5 {t0 + 6*hold + 75p} 6 {t0 + 7*hold} 6 {t0 + 7*hold + 75p} 7)
+bip eip 0 v=1.1 + emf/2 * cos((22.5 + 45 * v(sector)) * pi / 180)
+bin ein 0 v=1.1 - emf/2 * cos((22.5 + 45 * v(sector)) * pi / 180)
+bqp eqp 0 v=1.1 + emf/2 * sin((22.5 + 45 * v(sector)) * pi / 180)
+bqn eqn 0 v=1.1 - emf/2 * sin((22.5 + 45 * v(sector)) * pi / 180)
 rip eip i_p 50
 rin ein i_n 50
 rqp eqp q_p 50

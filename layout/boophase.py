@@ -21,6 +21,7 @@ OUT = Path(__file__).resolve().parent.parent / "build" / "layout"
 
 WIDTH = 0.6
 PITCH = 1.2
+HANGER = 1.0
 CLOCK = 0.8
 EDGE = 2.0
 ROW_GAP = 1.5
@@ -131,8 +132,18 @@ def channel_route(wiring, net, points, track, width=WIDTH):
         wiring.vertical(net, "met3", point.x, point.y, track, width, edge=max(point.y, track) if point.y == 0 else None)
     xs = sorted(point.x for point, _ in points)
     if xs[-1] - xs[0] > 1e-6:
-        for point, _ in points:
-            wiring.stack(net, db.DPoint(point.x, track), "met3", "met4", width)
+        # drops closer than a cut array's width share one array on the track
+        groups = [[xs[0]]]
+        for x in xs[1:]:
+            if x - groups[-1][-1] < width + 0.4:
+                groups[-1].append(x)
+            else:
+                groups.append([x])
+        for group in groups:
+            box = db.DBox(group[0] - width / 2, track - width / 2, group[-1] + width / 2, track + width / 2)
+            dv.via_stack(wiring.top, box, "met3", "met4")
+            for layer in ("met3", "met4"):
+                wiring.shapes[layer][net].insert(box.to_itype(0.001))
         wiring.horizontal(net, "met4", track, xs[0], xs[-1], width)
 
 
@@ -170,12 +181,14 @@ def spread(cells, centres, left, right, gap=ROW_GAP):
     return [dv.snap(x) for x in xs]
 
 
-def clear_of(cell, names, x, others, low, high, space=1.0):
-    """The x nearest to x, between low and high, at which none of the named ports of cell lies within space of any of others."""
-    own = [point.x for name in names for point, _ in ports(cell)[name]]
+def clear_of(cell, rules, x, low, high, space=1.0):
+    """The x nearest to x, between low and high, at which for each rule (port names, xs) none of those
+    ports of cell lies within space of any of the xs."""
+    found = ports(cell)
+    pairs = [(point.x, other) for names, others in rules for name in names for point, _ in found[name] for other in others]
     for step in range(200):
         for candidate in (x + step * 0.25, x - step * 0.25):
-            if low <= candidate <= high and all(abs(candidate + mine - other) >= space for mine in own for other in others):
+            if low <= candidate <= high and all(abs(candidate + mine - other) >= space for mine, other in pairs):
                 return dv.snap(candidate)
     raise ValueError(f"no place for {cell.name} clear of the other ports")
 
@@ -190,9 +203,12 @@ def rails(top, blocks, width):
     dv.rect(top, "met1", 0, bottom, width, bottom + rail)
     vdd_left, vdd_right = STRAPS["vdd"][0][0], width - STRAPS["vdd"][0][0]
     dv.rect(top, "met1", vdd_left, row_top - rail, vdd_right, row_top)
+    # a shorter block's vdd rail hangs from the row's by a narrow strap at each end, which keeps the
+    # joint narrower than the wide-metal spacing rules see
     for block in blocks:
         if block.box.top < row_top - 1e-6:
-            dv.rect(top, "met1", block.box.left, block.box.top - rail, block.box.right, row_top)
+            for x in (block.box.left + HANGER / 2 + 0.2, block.box.right - HANGER / 2 - 0.2):
+                dv.rect(top, "met1", x - HANGER / 2, block.box.top - 0.5, x + HANGER / 2, row_top - 0.5)
     for net, y in (("vss", bottom), ("vdd", row_top - rail)):
         for left, right in STRAPS[net]:
             for x0, x1 in ((left, right), (width - right, width - left)):
@@ -231,12 +247,16 @@ def draw(layout):
     row_b = [cells["flip_flop"]] * 2 + [cells["bias"]] + [cells["flip_flop"]] * 2
     centres_b = flip_flop_centres[:2] + [(flip_flop_centres[1] + flip_flop_centres[2]) / 2] + flip_flop_centres[2:]
     xs_b = spread(row_b, centres_b, left, right)
-    # the bias block's drops to the core rise past row A, so none may share an x with a port there or below the core
+    # Every drop from the bias block crosses the middle channel, where the ports of row A drop to their
+    # tracks too, and those to the core rise on past row A to the core's ports, so none may share an x
+    # with any of those ports.
+    row_a_ports = [x + point.x for cell, x in zip(row_a, xs_a) for name, points in ports(cell).items()
+                   if name not in ("vdd", "vss") for point, _ in points]
     rising = ["ib_preamp", "ib_clock", "ib_buffer_i", "ib_buffer_q"] + [f"ib_comparator{k}" for k in range(4)]
-    xs_b[2] = clear_of(cells["bias"], rising, xs_b[2], [core_x(name) for name in core_ports if name not in ("vdd", "vss")]
-                       + [x + point.x for cell, x in zip(row_a, xs_a) for name, points in ports(cell).items()
-                          if name not in ("vdd", "vss") for point, _ in points],
-                       xs_b[1] + cells["flip_flop"].dbbox().width() + ROW_GAP, xs_b[3] - cells["bias"].dbbox().width() - ROW_GAP)
+    bounds = (xs_b[1] + cells["flip_flop"].dbbox().width() + ROW_GAP, xs_b[3] - cells["bias"].dbbox().width() - ROW_GAP)
+    xs_b[2] = clear_of(cells["bias"], [(bias.OUTPUTS, row_a_ports),
+                                       (rising, [core_x(name) for name in core_ports if name not in ("vdd", "vss")])],
+                       xs_b[2], *bounds)
 
     # heights, from the bottom edge up
     middle_tracks, lower_tracks, upper_tracks = MIDDLE, LOWER, UPPER
@@ -291,12 +311,15 @@ def draw(layout):
     channel_route(wiring, "clk_out", clk_out, middle["clk_out"])
     pin(top, "clk_out", pin_x, 0.0, "met3")
 
-    # lower channel: core to converters, bias to the core
-    for k, converter in enumerate(converters):
-        for side in "pn":
-            channel_route(wiring, f"c{k}{side}", [core_at[f"c{k}{side}"][0], at(converter, f"in{side}")], lower[f"c{k}{side}"])
-    for side in "pn":
-        channel_route(wiring, f"conv{side}", [core_at[f"conv{side}"][0], at(clock_converter, f"in{side}")], lower[f"conv{side}"])
+    # Lower channel: core to converters, bias to the core. Each pair takes its two tracks in the order
+    # in which the drop from the core on the lower track stays clear of the rise to the upper one.
+    pairs = [(f"c{k}", converter) for k, converter in enumerate(converters)] + [("conv", clock_converter)]
+    for prefix, converter in pairs:
+        low, high = sorted(lower[prefix + side] for side in "pn")
+        ends = {side: (core_at[prefix + side][0], at(converter, "in" + side)) for side in "pn"}
+        order = "pn" if abs(ends["n"][1][0].x - ends["p"][0][0].x) >= 1.0 else "np"
+        for side, track in zip(order, (low, high)):
+            channel_route(wiring, prefix + side, list(ends[side]), track)
     for name in ["ib_preamp", "ib_clock"] + [f"ib_comparator{k}" for k in range(4)]:
         channel_route(wiring, name, [at(bias_block, name), core_at[name][0]], lower[name])
 
@@ -337,10 +360,16 @@ def draw(layout):
     edge_pin(wiring, "iref", *at(bias_block, "iref"), 0.0)
 
     # supplies: straps over the whole height, labelled at both edges, and the rails of each row
+    # the core carries its own stretch of each strap, with its own cuts
+    core_bottom, core_top = core_y, core_y + core_box.top
     for net, columns in STRAPS.items():
         for x0, x1 in columns:
             for left_x, right_x in ((x0, x1), (width - x1, width - x0)):
-                dv.via_stack(top, db.DBox(left_x, 0, right_x, height), "met2", "met3")
+                for low, high in ((0.0, core_bottom), (core_top, height)):
+                    for layer in ("met2", "met3"):
+                        dv.rect(top, layer, left_x, low, right_x, high)
+                    inset = (0.0, 0.4) if low == 0.0 else (0.4, 0.0)
+                    dv.via_stack(top, db.DBox(left_x, low + inset[0], right_x, high - inset[1]), "met2", "met3")
                 for y in (0.0, height):
                     pin(top, net, (left_x + right_x) / 2, y, "met3", right_x - left_x)
     for blocks in (a, b, buffers):
