@@ -50,12 +50,12 @@ wrdata front_end.dat {saved}
 """
 
 def saved():
-    names = ["v(i_p)", "v(i_n)", "v(q_p)", "v(q_n)", latch("p"), latch("n")]
+    names = ["v(i_p)", "v(i_n)", "v(q_p)", "v(q_n)", latch_node("p"), latch_node("n")]
     names += [f"v(xdut.{node})" for node in ("bip", "bin", "bqp", "bqn")]
     return names + [f"v({bench.node('xcore', f'o{channel}{side}')})" for channel in range(4) for side in "pn"]
 
 
-def latch(side):
+def latch_node(side):
     return f"v({bench.node('xcore', f'latch{side}')})"
 
 
@@ -134,7 +134,7 @@ def main():
         return 1
 
     time = data["time"]
-    latch = falling_edges(time, data[latch("p")] - data[latch("n")])
+    latch = falling_edges(time, data[latch_node("p")] - data[latch_node("n")])
     begins = [START + index * bench.PERIOD for index in range(len(steps))]
     pairs = [(begins[first], begins[last]) for _, _, first, last in events]
     rows = []

@@ -60,6 +60,10 @@ def main(source, target):
         if name:
             block = instances.trans() * instances.inst_trans() * instances.inst_cell().bbox()
             text = generator.text(name, layout.dbu, LABEL_PIXELS * scale / generator.dheight())
+            # a narrow block gets a smaller name
+            if text.bbox().width() > 0.9 * block.width():
+                shrink = 0.9 * block.width() / text.bbox().width()
+                text = generator.text(name, layout.dbu, shrink * LABEL_PIXELS * scale / generator.dheight())
             text.move(block.center() - text.bbox().center())
             top.shapes(boxes).insert(text.bbox().enlarged(int(4 * scale / layout.dbu)))
             top.shapes(texts).insert(text)
