@@ -663,3 +663,144 @@ of the transient, or gmin at 1e-13 S. The comparators' latches give the circuit 
 solution, and which sample fails moves with small changes of the netlist. The model bench's deck
 (shared by model_seeds and agreement) now carries rshunt=1e12, whose 1 pA per volt is far below
 any bias current of the design.
+
+Macro assembly
+--------------
+
+layout/boophase.py places the drawn blocks around the core and joins them with met3 drops and met4
+tracks in three channels: under the core (core to converters, bias to the core), between the
+converter row and the flip-flop row (converters to flip-flops, bias to the converters, clk_out),
+and above the core (buffers to the core). The first assemblies failed in three ways, each fixed
+in the script:
+
+- Two drops of different nets at nearly one x crossed the same stretch of a channel (c0n with c0p,
+  clk_out with the bias drop to a converter, ib_clock with ib_comparator2). The script now keeps
+  each net's top-level shapes and stops with the names of any two nets that come within 0.3 um on
+  one metal, before DRC and LVS are run. Each pair of converter inputs takes its two tracks in the
+  order that keeps its drops apart, and the bias block is slid along its row until none of its
+  ports shares an x with a port of the converter row or a core port.
+- The macro's straps were drawn over the core's own, with a second array of cuts, which gave
+  15,920 via2 spacing errors; they now stop at the core's edges. Two drops 0.2 um apart on one
+  track gave overlapping via3 arrays; drops closer than a cut array share one array.
+- A full met1 fill from a shorter block's vdd rail up to its row's rail made the rail wider than
+  3 um, so the block's own met1 within 0.28 um of the rail broke the wide-metal spacing rule. The
+  rail now hangs from the row's by a 1 um strap at each end.
+
+netgen matched the assembled macro to circuits/boophase.sp on its first run. The macro's estimated
+wire loads are gone from circuits/boophase.sp: the whole-circuit benches simulate the extracted
+macro. There the buffer outputs carry 116 to 123 fF of wire (36 fF of it inside the core), the
+comparator outputs 24 fF, clk_out 48 fF and each clock input 97 fF, against estimates of 20, 10,
+40 and 0 fF.
+
+The drawn front end
+-------------------
+
+The drawn input buffer puts 197 fF (sp) and 211 fF (sn) of wire on the tails' drains, next to
+their own 352 fF of junction at ss_hot, and 73 to 80 fF on each output. Most of it belongs to the
+rows themselves: 54 to 65 fF couples each source node to the tails' gate bars (ibias), and about
+25 fF to the pair's drain columns. With the tails as tuned on the schematic (900 um of 10 um
+fingers), the front-end bench on the extracted macro at ss_hot gave a residual of 2.18 mV, a
+buffer overshoot of 12.4 % and 64 wrong same-sign 1 mV decisions: the source capacitance had
+moved the buffer's zero below the sum nodes' pole.
+
+The tails' fingers were narrowed at a constant 90 fingers and 15:1 against the diode, so that the
+current stays 0.75 mA a side. Each point below is ``signoff sim signoff/boophase.toml front_end``
+on the extracted macro (residual at the pins, worst of the 32 cases):
+
+.. list-table::
+   :header-rows: 1
+
+   * - finger (um)
+     - tail width (um)
+     - ss_hot (mV)
+     - ss_cold (mV)
+     - buffer overshoot at ss_hot (%)
+   * - 10 (schematic's)
+     - 900
+     - 2.18
+     -
+     - 12.4
+   * - 8.8
+     - 792
+     - 0.66
+     -
+     - 7.2
+   * - 8.6
+     - 774
+     - 0.42
+     -
+     - 6.4
+   * - 8.5
+     - 765
+     - 0.30
+     - 0.22
+     - 6.0
+   * - 8.45 (kept)
+     - 760.5
+     - 0.24
+     - 0.18
+     - 5.8
+   * - 8.4
+     - 756
+     - 0.29
+     -
+     - 5.5
+   * - 8.2
+     - 738
+     - 0.47
+     -
+     - 4.7
+   * - 7.5
+     - 675
+     - 1.28
+     -
+     - 1.9
+   * - 6.67
+     - 600
+     - 2.28
+     -
+     - 0
+   * - 5.83
+     - 525
+     - 3.25
+     -
+     - 0
+
+Below 8.45 um the residual keeps the sign of the full-scale input and above it takes the opposite
+sign. It does not reach zero: the I and Q buffers feed the core through different routes and
+units, and at 8.45 um channel 2 (Q alone) still leaves 0.2 to 0.3 mV while channel 0 (I alone)
+leaves 0.02 mV. At 8.45 um the residual is 0.227 (tt), 0.240 (ss_hot), 0.175 (ss_cold) and 0.155
+mV (ff_cold), against 0.234 and 0.239 mV at ss_hot and ss_cold for the schematic buffer with the
+extracted core. At the 600 mV peak the narrower tails keep 0.135 V above saturation at ss_hot and
+0.119 V at ss_cold (``signoff sim benches/crossings.toml headroom`` at the four locked corners,
+schematic blocks), against 0.141 and 0.123 V with the 10 um fingers.
+
+Rows of the drawn blocks
+------------------------
+
+Each drawn block has a configuration of its own with one row on the extracted block. Three of the
+rows are missed and stay open in signoff/pending; the whole-circuit rows that depend on these
+blocks are met on the extracted macro.
+
+- The flip-flop's clock-to-output time (plan: under 200 ps at ss_hot), with q into 12 fF and clk
+  driven by the 120 ps (20 to 80 %) ramp that bounds clk_out in the delay line's own row, is 298 ps
+  at ss_hot and 318 ps at ss_cold; the schematic gives 213 and 222 ps under the same ramp, and 185
+  and 191 ps under a 100 ps ramp. Three drawings were tried: device rows from the shared helper
+  (343 ps at ss_cold under the 100 ps ramp), a dense n-under-p drawing with a met2 channel (291 ps),
+  and that drawing with its pass-gate wires apart and the track spacing changed (a few ps). With
+  every extracted capacitance removed the drawn devices give 193 ps, so most of the loss is the
+  devices' own contact and gate coupling on minimum devices. A resizing of the second clock
+  inverter (1.2/2.4 um), the master's output inverter (3/6 um), the slave gate (4/4 um) and the
+  output buffer (4/8 um) gained only 12 to 15 ps on the schematic at ss_hot and ss_cold, because
+  the clock inverter's input ramp sets most of the delay, and was not kept. The decoder
+  samples the code a clock later, so the missed figure is a plan target only.
+- The converter's delay (plan: under 250 ps at ss_hot) is 245.7 ps at ss_hot and 264.6 ps at
+  ss_cold, against 209 and 222 ps on the schematic, driven as a comparator drives it. The gain and
+  predrive nodes cost about 7 ps a fF, and 90 % of their capacitance belongs to the devices as the
+  row helper draws them. The first drawing gave 288 ps at ss_cold; source and drain columns carried
+  on li1 with one contact at their bus, 0.2 um buses and n and p rows facing each other across a
+  short gap brought it to 264.6 ps. The capture windows, which include this delay, are met.
+- The bias mirrors' output error (project's own row, 5 %) is 3.5 % at tt and 6.7 % at ff_cold,
+  as on the schematic: at 1.98 V the mirrors' outputs see about 1.2 V where their diodes see 0.6 V.
+  A cascode or longer mirrors would close it, but would move every block's current, and the
+  whole-circuit rows were met with the bias as it is.

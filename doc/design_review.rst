@@ -9,7 +9,7 @@ the plan and the change, which gave D1 to D5. The plan's sections on the whole m
 trim and the run time were reviewed once more in the same way, which gave T1 to T6, and a review
 of the signed-off design and its runs gave N1 to N8, and its CI run N9. A look at the
 waveforms of the whole circuit after a full-scale step and a review of the two-core CI gave F1
-to F4. This table keeps each finding with its
+to F4, and the runs of the drawn macro gave G1 to G4. This table keeps each finding with its
 failing case, its fix in the design and the bench or test that covers it. "Open" means that the
 covering part is not built yet.
 
@@ -237,13 +237,17 @@ covering part is not built yet.
      - serious
      - The layout key goes on the top cell and the core only; the statistical benches keep
        schematic leaves.
-     - open: the macro is not drawn yet
+     - signoff/boophase.toml: phasor, decision, front_end, model and agreement on the extracted
+       macro, mismatch, offsets, slope and model_seeds on schematic blocks; the README's results
+       table names each row's view
    * - T3
      - The top cell, its routes, pins and abstract would never be checked, since kind models runs
        no DRC, LVS or LEF check.
      - serious
      - The top cell gets its own analog configuration with DRC, LVS, the LEF check and one row.
-     - open: the macro is not drawn yet
+     - signoff/macro.toml (DRC, LVS, pex, the LEF check of build/layout/boophase.lef and
+       macro_code_errors at tt, ss_hot and ff_cold); the planted fault code_pins_exchanged is
+       caught by its lvs
    * - T4
      - A second calibration from code 63 that needs 96 ends at 63 with cal_done raised.
      - serious
@@ -385,3 +389,38 @@ covering part is not built yet.
      - layout/picture.py draws filled shapes in the kit's own KLayout colours and fill patterns,
        read from the kit's layer properties file, with the block names boxed.
      - doc/core_layout.png, made by ``python3 layout/picture.py``
+   * - G1
+     - The drawn input buffer adds about 200 fF of wire to each tail's drain, next to 352 fF of
+       junction at ss_hot, which moved the buffer's zero below the sum nodes' pole: on the
+       extracted macro the front-end residual was 2.18 mV at ss_hot, and 64 same-sign 1 mV
+       decisions were wrong.
+     - serious
+     - Tail fingers of 8.45 um in place of 10 um (760.5 um a tail, the diode scaled with them);
+       0.240 mV at ss_hot.
+     - front_end_residual and decision_1mv_same_sign on the extracted macro (ss_hot, ss_cold)
+   * - G2
+     - The drawn clock path brought clk_out about 0.29 ns later than the schematic with wire
+       estimates (the delay line alone 0.805 ns at ss_hot against 0.579 ns), so the capture hold
+       window fell to 0.499 ns at ss_cold, and the decision bench's search read a code 53 ps after
+       it switched and lost its bracket at ss_hot.
+     - serious
+     - The delay line's two slow stages at L 0.2 um in place of 0.5 um (0.41 ns at ss_hot
+       drawn), which centres the capture edge again.
+     - capture_setup and capture_hold on the extracted macro; clock_delay_edge in the delay
+       line's configuration
+   * - G3
+     - The flat extraction of the macro names inner nets with underscores (xcore_latchp), so the
+       benches' probes written for the hierarchical schematic found no node.
+     - medium
+     - boophase/bench.py names a net by its schematic path for the view the bench's netlist
+       holds, and leaves out the include of the schematic top where the netlist holds the
+       extracted one.
+     - tests/test_bench_names.py
+   * - G4
+     - On their own extractions the flip-flop's clock-to-output time (298 ps at ss_hot), the
+       converter's delay (264.6 ps at ss_cold) and the bias mirrors' error (6.7 % at ff_cold) miss
+       their targets.
+     - minor
+     - none yet: each is open in signoff/pending with its attempts in the design notes (Rows
+       of the drawn blocks); the whole-circuit rows that include them are met.
+     - capture_clk_to_q, cml_to_cmos_delay and bias_output_error in the blocks' configurations
