@@ -32,7 +32,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 # the drawn macro and each of its blocks, build/layout/*.gds, the macro's abstract written by Magic,
 # and the decoder for the whole-circuit runs
 layout: setup $(DECODER_VVP)
-	python3 layout/boophase.py
+	python3 layout/macro.py
 	rm -f build/layout/boophase.lef
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/lef.tcl > build/layout/lef.log 2>&1
 	grep -q "^MACRO boophase" build/layout/boophase.lef

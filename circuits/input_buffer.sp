@@ -25,7 +25,7 @@ xrln4 vdd outn vss sky130_fd_pr__res_high_po w=5.73 l=27.25
 * Each tail's drain capacitance bypasses the degeneration and sets a zero of the buffer, which is
 * placed on the pole of the preamplifier's sum nodes so that a full-scale step settles at the
 * comparators in one clock. The drawn wiring adds about 190 fF to each source node, so the fingers
-* are 8.45 um where the schematic alone wanted 10; the residual moves by about 0.6 mV at the pins
+* are 8.45 um where the schematic alone wanted 10; the residual moves by about 0.2 mV at the pins
 * for 0.1 um of finger at ss 125 c, and 1920/2 um tails (1.8 pF) left 16 mV.
 xm3 sp ibias vss vss sky130_fd_pr__nfet_01v8 w=760.5 l=0.9375 nf=90 ad=110.272 as=112.723 pd=786.6 ps=804.08
 xm4 sn ibias vss vss sky130_fd_pr__nfet_01v8 w=760.5 l=0.9375 nf=90 ad=110.272 as=112.723 pd=786.6 ps=804.08

@@ -24,12 +24,20 @@ Block diagram
    iref -- bias -- a 50 uA reference to the local diode of each block
 
 The preamplifier (eight unit pairs, their shared loads and four gain stages), the four comparators
-and the clock buffer form the core, which is drawn (layout/core.py) and simulated as its
-extraction. The input buffers, bias, converters, delay line and capture flip-flops are schematic
-blocks; the decoder is RTL (rtl/decoder.sv) taken through the stock OpenROAD flow for sky130hd.
+and the clock buffer form the core. Every analog block is drawn, and the macro boophase places the
+core, the two input buffers, the bias block, the five converters, the delay line and the four
+capture flip-flops and carries the routes between them (layout/macro.py). The whole-circuit
+results are simulations of the macro's extraction with capacitance. The decoder is RTL
+(rtl/decoder.sv) taken through the stock OpenROAD flow for sky130hd, and is placed by the
+integrator beside the macro on clk_out.
 
 Pins
 ----
+
+The macro is 221.62 x 341.44 um. Its pins sit on its edges as drawn by layout/macro.py and
+written into its abstract (build/layout/boophase.lef) by Magic: the inputs and the clock on the top
+edge, the code, clk_out and iref on the bottom edge, and the supplies at both ends of the four
+straps. x is the centre of the pin from the macro's left edge.
 
 .. list-table::
    :header-rows: 1
@@ -37,32 +45,41 @@ Pins
    * - pin
      - direction
      - level
+     - edge, metal, x (um)
    * - vdd, vss
      - supply
      - 1.62 to 1.98 V
+     - top and bottom, met3 straps 4 um wide: vss at 2.00 and 219.62, vdd at 7.00 and 214.62
    * - i_p, i_n, q_p, q_n
      - input
      - 1.1 V common mode, 100 ohm differential termination (50 ohm res_generic_po from each pin
        to a centre tap), 30 to 600 mV peak differential at the pins
+     - top, met3 0.6 um: 79.01, 80.51, 174.46, 175.96
    * - clk_p, clk_n
      - input
      - 500 MHz, 1.1 V common mode, 400 mV peak differential, 100 ohm termination; the
        comparators sample on the falling edge of clk_p - clk_n
+     - top, met4 0.8 um: 1.40, 2.80 (over the left vss strap, down to the clock buffer)
    * - iref
      - input
      - 100 uA into the pin
+     - bottom, met3 0.6 um: 70.41
    * - code[3:0]
      - output
      - CMOS Johnson code, launched by the rising edge of clk_out
+     - bottom, met3 0.6 um: 28.29, 56.22, 177.23, 205.16 (code0 to code3)
    * - clk_out
      - output
      - CMOS clock for the code's receiver and the decoder
+     - bottom, met3 0.6 um: 64.60
    * - rst_n
      - decoder input
      - synchronous, active low, sampled on the rising edge of clk_out
+     - decoder block
    * - phase[2:0], bubble
      - decoder outputs
      - registered on the rising edge of clk_out
+     - decoder block
 
 Operating conditions
 --------------------
@@ -479,6 +496,14 @@ Code density at 59.94 MHz (491 cycles in 4096 samples), 100 mV, model at tt.
 
 Phase accuracy of the 20 mismatch samples at 100 mV, tt, from their trip angles (schematic core).
 
+.. image:: macro_layout.png
+
+The drawn macro, 221.62 x 341.44 um (``python3 layout/picture.py build/layout/boophase.gds
+doc/macro_layout.png``): the two input buffers at the top, the core in the middle, the five
+converters and the delay line below it, and the four capture flip-flops either side of the bias
+block at the bottom. The vss and vdd straps run up both sides, and the clock pair comes down over
+the left vss strap on met4.
+
 .. image:: core_layout.png
 
 The drawn core, 222 x 159 um: the preamplifier's common-centroid array at the top, the four
@@ -593,13 +618,20 @@ the model's PA on that turn equals theirs (0 deg).
 What is not verified
 --------------------
 
-- Only the core is drawn. The input buffers, bias, converters, delay line and capture flip-flops
-  are schematics with estimated wire loads, and the decoder's routed layout is not merged with the
-  core. The flow's own LVS is not run, because it fails as installed; the router's checks stand.
+- The decoder's routed layout is not merged with the macro; the integrator places it on clk_out.
+  The flow's own LVS is not run, because it fails as installed; the router's checks stand.
+- Three drawn blocks miss their own rows, which are open in signoff/pending: the flip-flop's
+  clock-to-output time (298 ps at ss_hot against the plan's 200 ps), the converter's delay (264.6
+  ps at ss_cold against 250 ps) and the bias mirrors' output error (6.7 % at ff_cold against the
+  project's 5 %). The whole-circuit rows that include them are met on the extracted macro.
+- The mismatch, offsets, slope and model_seeds benches simulate schematic blocks (with the
+  extracted core nowhere in them), and carry no wire load between blocks.
 - The extraction holds capacitance only: wire resistance and supply drop are not simulated. The
   static drop on the core's rails is a hand estimate from the drawn widths (``python3
   layout/rails.py``: the two tails of a channel differ by 19 uV at most, the two loads of a pair by
-  0.41 mV).
+  0.41 mV), and for the input buffers' loads (``python3 layout/rails.py buffers``: the outp and
+  outn strips of a buffer differ by 59.5 uV). The buffers' tails and the rails of the converter and
+  flip-flop rows have no such estimate.
 - The mismatch samples in the sign-off run use the core's schematic. On the extracted core they
   were run outside CI with ``make mismatch-extracted`` on commit 0f0702d (1.5 to 8.0 deg over the
   20 samples at 100 mV), before the front-end repair, and not since.
@@ -624,7 +656,6 @@ What is not verified
 - The plan's offset budget of 3.8 mV a channel is missed by channels 0, 1 and 3 (3.83, 3.93 and
   3.96 mV).
 - The front end settles to the plan's 0.3 mV within one clock only through a designed cancellation:
-  the input buffer's tail capacitance places a zero on the pole of the preamplifier's sum nodes.
-  The residual moves by about 1 mV at the pins for 0.1 um of tail length at ss_hot, and the
-  margin is 0.06 mV at ss_cold. The input buffer is not drawn yet, so the wire capacitance of its
-  source nodes, which adds to the tails', is not in these figures.
+  the input buffer's tail capacitance, with the drawn wiring on its source nodes, places a zero on
+  the pole of the preamplifier's sum nodes. On the extracted macro the residual moves by about 0.2
+  mV at the pins for 0.1 um of tail finger width at ss_hot, and the margin is 0.06 mV there.

@@ -667,7 +667,7 @@ any bias current of the design.
 Macro assembly
 --------------
 
-layout/boophase.py places the drawn blocks around the core and joins them with met3 drops and met4
+layout/macro.py places the drawn blocks around the core and joins them with met3 drops and met4
 tracks in three channels: under the core (core to converters, bias to the core), between the
 converter row and the flip-flop row (converters to flip-flops, bias to the converters, clk_out),
 and above the core (buffers to the core). The first assemblies failed in three ways, each fixed
@@ -685,6 +685,14 @@ in the script:
 - A full met1 fill from a shorter block's vdd rail up to its row's rail made the rail wider than
   3 um, so the block's own met1 within 0.28 um of the rail broke the wide-metal spacing rule. The
   rail now hangs from the row's by a 1 um strap at each end.
+
+Each row's rails run from strap to strap, fed at both ends. For the input buffers' loads,
+``python3 layout/rails.py buffers`` solves the buffer row's 2.8 um met1 vdd rail (145 mohm/sq)
+with each load strip drawing its 0.19 mA at its drawn place and the straps held at the supply:
+the mean drop at a buffer's outp strips and at its outn strips differ by 59.5 uV (3.13 and 3.19
+mV, 4.37 mV at most), because each side's four strips are placed p n n p in both groups. The
+buffers' tails share their rows in common centroid and were not estimated, nor were the rails of
+the converter and flip-flop rows, whose blocks carry 0.25 mA or less.
 
 netgen matched the assembled macro to circuits/boophase.sp on its first run. The macro's estimated
 wire loads are gone from circuits/boophase.sp: the whole-circuit benches simulate the extracted

@@ -212,7 +212,51 @@ def report(feed):
           f"{abs(pair[1][0] - pair[1][1]) * 1e3:.3f} mV ({pair[0]})")
 
 
+def buffer_loads():
+    """Drop on the macro's buffer-row vdd rail at each input buffer's load strips, V, with the row's
+    straps held at the supply: the strips of each side are read from the drawn macro, each carrying
+    a quarter of its side's 0.75 mA into the rail at its centre."""
+    import macro
+    import input_buffer
+
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top, box = macro.draw(layout)
+    sheets, _ = kit_resistances()
+    strips = []
+    buffer = layout.cell("input_buffer")
+    bodies = sorted((shape.bbox().to_dtype(layout.dbu) for shape in
+                     db.Region(buffer.begin_shapes_rec(layout.layer(*dv.LAYERS["polyres"]))).each()
+                     if shape.bbox().to_dtype(layout.dbu).height() > 20), key=lambda body: body.left)
+    sides = input_buffer.LOADS * 2
+    for index, instance in enumerate(sorted((i for i in top.each_inst() if i.cell.name == "input_buffer"),
+                                            key=lambda i: i.dcplx_trans.disp.x)):
+        for body, side in zip(bodies, sides):
+            strips.append((index, side, instance.dcplx_trans.disp.x + body.center().x))
+    straps = [(left + right) / 2 for left, right in macro.STRAPS["vdd"]]
+    straps += [box.width() - x for x in straps]
+    network = Network()
+    xs = sorted(set(straps + [x for _, _, x in strips]))
+    ohms = sheets["met1"] / clock_buffer.RAIL
+    for left, right in zip(xs, xs[1:]):
+        network.resistor(left, right, ohms * (right - left))
+    network.held.update(network.node(x) for x in straps)
+    for _, _, x in strips:
+        network.inject(x, -0.75e-3 / 4)
+    voltage = network.solve()
+    found = {}
+    for index in sorted({index for index, _, _ in strips}):
+        levels = {side: np.mean([voltage[x] for i, s, x in strips if i == index and s == side]) for side in ("outp", "outn")}
+        found[index] = (levels["outp"], levels["outn"], min(voltage[x] for i, _, x in strips if i == index))
+    return found
+
+
 if __name__ == "__main__":
+    if sys.argv[1:] == ["buffers"]:
+        for index, (outp, outn, lowest) in buffer_loads().items():
+            print(f"input buffer {'IQ'[index]}: mean drop at the outp strips {-outp * 1e3:.3f} mV, at the outn strips "
+                  f"{-outn * 1e3:.3f} mV, difference {abs(outp - outn) * 1e6:.1f} uV, largest drop {-lowest * 1e3:.2f} mV")
+        sys.exit()
     for mode in sys.argv[1:] or ["held", "foot"]:
         report(mode)
         print()

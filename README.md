@@ -153,22 +153,25 @@ make phasor    # one phasor turn through the whole circuit at tt: figures, code 
 make test      # the tests of the measures, as .ci/run calls them
 ```
 
-`make layout` draws the core into build/layout, with KLayout's Python module from the virtual
-environment, and compiles the decoder for the whole-circuit runs (build/cosim/decoder.vvp).
+`make layout` draws the macro and each of its blocks into build/layout with KLayout's Python module
+from the virtual environment (layout/macro.py), writes the macro's abstract
+build/layout/boophase.lef with Magic (layout/lef.tcl), and compiles the decoder for the
+whole-circuit runs (build/cosim/decoder.vvp).
 `make slope`, `make mismatch`, `make offsets`, `make decision`, `make model`, `make model_seeds` and
 `make agreement` run the other benches at one corner (`CORNER=ss_hot` and so on), `make logic` and
 `make flow` the decoder's testbenches and its flow, and `make signoff` runs the whole sign-off of one
-configuration (`CONFIG=signoff/core.toml` for the core). `make range`, `make crossings`,
+configuration (`CONFIG=signoff/core.toml` for the core, `CONFIG=signoff/macro.toml` for the macro,
+`CONFIG=signoff/input_buffer.toml` and so on for a drawn block). `make range`, `make crossings`,
 `make converter`, `make mismatch-range`, `make mismatch-extracted` and `make datasheet-runs` run the
 recorded checks that stay outside CI, and `make plots COMMIT=...` draws the datasheet's curves from them (it installs
 matplotlib into the virtual environment). `bash .ci/run` installs the system packages, runs the
-tests, draws the core and then runs `signoff run` on every configuration in signoff/.
+tests, draws the macro and then runs `signoff run` on every configuration in signoff/.
 
 The project needs ngspice 45 (with its Icarus shim for d_cosim), Icarus Verilog 13, Yosys with
 read_slang, OpenROAD and the OpenROAD flow scripts under FLOW_HOME, the SKY130 kit under PDK_ROOT,
-Python 3 with numpy, pytest and klayout, and the sign-off command `signoff`, which judges every
-row of the specification at every corner and checks the drawn core with the kit's KLayout deck,
-Magic and netgen. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+Magic (for the macro's abstract), Python 3 with numpy, pytest and klayout, and the sign-off command
+`signoff`, which judges every row of the specification at every corner and checks the drawn blocks
+and the macro with the kit's KLayout deck, Magic and netgen. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed is on the list of open items, signoff/pending, which CI prints.
 
 ## Benches
@@ -226,14 +229,14 @@ pinned to two cores).
 
 | folder | contents |
 |---|---|
-| circuits/ | one subcircuit a file: input_buffer, preamp, comparator, clock_buffer, cml_to_cmos, clock_delay, capture_ff, bias, and core.sp and boophase.sp above them |
+| circuits/ | one subcircuit a file: input_buffer, preamp, comparator, clock_buffer, cml_to_cmos, clock_delay, capture_ff, bias, and core.sp and boophase.sp (the drawn macro's netlist) above them |
 | rtl/ | the decoder |
 | model/ | the real-number model |
 | tb/ | the decoder's testbenches |
 | flow/ | the decoder's flow script, its configuration and constraints |
-| layout/ | the core script (core.py), the drawing of each block, the shared device helpers, the supply drop estimate (rails.py) and the script of the layout picture |
+| layout/ | the macro script (boophase.py), which draws every block and places them, the core's assembly (core.py), the drawing of each block, the shared device helpers, the Magic script of the abstract (lef.tcl), the supply drop estimate of the core (rails.py) and the script of the layout pictures |
 | benches/ | the ngspice decks, the command benches, the model's Icarus top level, and the configurations of the checks outside CI |
 | boophase/ | the measures (measures.py, waveforms.py) and the pieces shared by the command benches |
 | signoff/ | the configurations, the locked copy of the specification's limits and the list of open items |
 | tests/ | pytest tests of the measures, synthetic cases (tests/cases), and planted faults (tests/faults) |
-| doc/ | the datasheet, design review table, design notes, the crossings of the ranges, the curves with their generator (plots.py) and the layout picture |
+| doc/ | the datasheet, design review table, design notes, the crossings of the ranges, the curves with their generator (plots.py) and the layout pictures of the core and the macro |
