@@ -77,9 +77,6 @@ class Block:
         self.box = cell.dbbox().transformed(trans)
         self.ports = {name: [(trans * point, metal) for point, metal in points] for name, points in ports(cell).items()}
 
-    def __getitem__(self, name):
-        return self.ports[name][0][0]
-
 
 class Wiring:
     """Top-level routes: met3 verticals and met4 horizontals, kept a region per net to find shorts before LVS."""
@@ -153,17 +150,6 @@ def edge_pin(wiring, net, point, metal, edge_y):
         wiring.stack(net, point, "met2", "met3")
     wiring.vertical(net, "met3", point.x, point.y, edge_y, edge=max(edge_y, point.y))
     pin(wiring.top, net, point.x, edge_y, "met3")
-
-
-def row(top, cells, y, left, right):
-    """Place cells left to right between left and right, spread evenly, bottoms at y."""
-    widths = [cell.dbbox().width() for cell in cells]
-    gap = (right - left - sum(widths)) / (len(cells) + 1)
-    placed, x = [], left + gap
-    for cell, width in zip(cells, widths):
-        placed.append(Block(top, cell, dv.snap(x), y))
-        x += width + gap
-    return placed
 
 
 def spread(cells, centres, left, right, gap=ROW_GAP):
@@ -288,11 +274,9 @@ def draw(layout):
     clock_converter, delay = a[2], a[3]
     flip_flops = b[:2] + b[3:]
     bias_block = b[2]
-    buffer_width = cells["buffer"].dbbox().width()
     buffer_centres = [(core_x("bip") + core_x("bin")) / 2, (core_x("bqp") + core_x("bqn")) / 2]
     xs_buffer = spread([cells["buffer"]] * 2, buffer_centres, left, right)
     buffers = [Block(top, cells["buffer"], x, buffer_y) for x in xs_buffer]
-    del buffer_width
 
     wiring = Wiring(top)
 
