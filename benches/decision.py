@@ -30,6 +30,7 @@ REPEATS = 8
 # other takes its full-scale step; channels 1 and 3 take theirs one after the other, because a
 # full-scale step on one puts the other at its compressed 600 mV crossing.
 PAIRS = [(0, 2), (1, 3)]
+KINDS = (("opposite", 1), ("same", -1))
 
 DECK = """boophase decision timing and 1 mV decisions
 .include {header}
@@ -119,7 +120,14 @@ def search_text():
     return "\n".join(lines), read(*pending)
 
 
-def schedule():
+def kinds(corner):
+    """The sequences run at a corner. The same-sign ones serve only the row judged at the slow
+    corners, where the front end settles slowest, and take 43 % of the run; elsewhere the capture
+    windows come from the opposite-sign sequences alone."""
+    return KINDS if corner.startswith("ss") else KINDS[:1]
+
+
+def schedule(run=KINDS):
     """Every step after the searches, one clock each, as a list of {channel: (level, kind, expected
     decision)}; a level is (from_trip, volts), an overdrive from the trip point or a plain level."""
     steps = []
@@ -133,7 +141,7 @@ def schedule():
         return [((False, FULL_SCALE), "full", None), ((True, -sign * SMALL), kind, int(sign < 0)),
                 ((False, -FULL_SCALE), "full", None), ((True, sign * SMALL), kind, int(sign > 0))] * REPEATS
 
-    for kind, sign in (("opposite", 1), ("same", -1)):
+    for kind, sign in run:
         # channel 2 runs one clock behind channel 0 and waits at its trip point for the first clock,
         # so that the pins never leave the 600 mV range
         first = sequence(kind, sign) + [((False, FULL_SCALE), "full", None)]
@@ -160,7 +168,8 @@ def projection(step, channel, trips):
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
-    steps = schedule()
+    run = kinds(os.environ.get("SIGNOFF_CORNER", ""))
+    steps = schedule(run)
     search_end = START + len(PAIRS) * (HALVINGS + 2) * SEARCH_STEP
     stop_time = search_end + (len(steps) + 3) * SEQUENCE_STEP
 
@@ -197,8 +206,8 @@ def main():
     clock_out_rises = rising_edges(time, data["v(clk_out)"], vdd / 2)
 
     delays = []
-    expected = {"opposite": [], "same": []}
-    observed = {"opposite": [], "same": []}
+    expected = {kind: [] for kind, _ in run}
+    observed = {kind: [] for kind, _ in run}
     driven = {channel: set() for channel in range(4)}
     try:
         check_pin_amplitude(pin, FULL_SCALE)
@@ -264,7 +273,8 @@ def main():
     print(f"cases_judged = {judged}")
     print(f"skew_ps = {skew:.1f}")
     print(f"wrong_decisions = {wrong['opposite']}")
-    print(f"wrong_decisions_same_sign = {wrong['same']}")
+    if "same" in wrong:
+        print(f"wrong_decisions_same_sign = {wrong['same']}")
     return 0
 
 

@@ -62,3 +62,10 @@ def test_pins_put_each_channel_at_its_level():
     i, q = eval(i_text), eval(q_text)
     assert (i + q) / math.sqrt(2) == pytest.approx(0.01)
     assert (q - i) / math.sqrt(2) == pytest.approx(-0.02)
+
+
+def test_same_sign_sequences_run_at_the_slow_corners_only():
+    assert [kind for kind, _ in decision.kinds("ss_hot")] == ["opposite", "same"]
+    assert [kind for kind, _ in decision.kinds("tt")] == ["opposite"]
+    kinds_run = {kind for step in decision.schedule(decision.kinds("ff_cold")) for _, kind, _ in step.values()}
+    assert "same" not in kinds_run and "opposite" in kinds_run
