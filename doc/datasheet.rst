@@ -106,12 +106,13 @@ Operating conditions
 Results
 -------
 
-Every figure below comes from the sign-off run of commit fd69f42 (``bash .ci/run`` in a fresh
-clone, whose ``signoff run`` of signoff/boophase.toml and signoff/core.toml both ended SIGNOFF
-PASS) unless its run column names another. Corners are tt (1.8 V, 27 C), ss_hot (ss, 1.62 V, 125
+Every figure below comes from the sign-off run of commit 2e78df2 (``bash .ci/run`` in a fresh
+clone, whose ``signoff run`` of signoff/boophase.toml, signoff/core.toml and signoff/macro.toml
+ended SIGNOFF PASS) unless its run column names another. Corners are tt (1.8 V, 27 C), ss_hot (ss, 1.62 V, 125
 C, high resistors and capacitors), ss_cold (the same at -40 C) and ff_cold (ff, 1.98 V, -40 C,
-low resistors and capacitors). The view is the extracted core (the drawn core with its
-capacitance, the other blocks as schematics), the schematic, the model, or the routed decoder.
+low resistors and capacitors). The view is the extracted macro (the drawn macro with its
+capacitance), the extracted core (the core alone, or the drawn core among schematic blocks), the
+schematic, the model, or the routed decoder.
 
 .. list-table::
    :header-rows: 1
@@ -127,19 +128,19 @@ capacitance, the other blocks as schematics), the schematic, the model, or the r
      - 0
      - 0
      - all four
-     - extracted core, decoder RTL
+     - extracted macro, decoder RTL
      - sign-off
    * - phase accuracy (PA) at 100 mV
      - 10 deg
      - 0 deg
      - all four
-     - extracted core
+     - extracted macro
      - sign-off
    * - PA at 30 mV and at 600 mV
      - 10 deg
      - 0 deg
      - tt
-     - extracted core
+     - extracted macro
      - sign-off
    * - PA at 30 mV and at 600 mV
      - none
@@ -151,7 +152,7 @@ capacitance, the other blocks as schematics), the schematic, the model, or the r
      - 6 deg
      - 0 deg
      - tt
-     - extracted core
+     - extracted macro
      - sign-off
    * - worst PA at 100 mV over 20 mismatch samples
      - 14 deg
@@ -179,37 +180,37 @@ capacitance, the other blocks as schematics), the schematic, the model, or the r
      - ``make mismatch-range``, commit 0f0702d (before the front-end repair)
    * - clock-edge-to-decision skew at 10 mV
      - 100 ps
-     - 13.6 ps (7.1 to 13.6)
+     - 12.3 ps (6.6 to 12.3)
      - all four
-     - extracted core
+     - extracted macro
      - sign-off
    * - wrong decisions at 1 mV after full-scale opposite decisions, 500 MS/s, noiseless
      - 0
      - 0
      - ss_hot, ss_cold
-     - extracted core
+     - extracted macro
      - sign-off
    * - wrong decisions at 1 mV after full-scale decisions of the same sign, noiseless
      - 0
      - 0
      - ss_hot, ss_cold
-     - extracted core
+     - extracted macro
      - sign-off
    * - error at the pins at the latching instant after a 600 mV step to zero
      - 0.3 mV (plan)
-     - 0.239 mV (0.234 to 0.239); 0.128 to 0.194 mV at tt and ff_cold
+     - 0.239 mV (0.177 to 0.239); 0.155 to 0.227 mV at tt and ff_cold
      - ss_hot, ss_cold
-     - extracted core
+     - extracted macro
      - sign-off
    * - probability that a 1 mV decision is wrong, with the model's noise estimate
      - none
-     - 4.2 to 7.0 % (ss_hot), 1.4 to 1.7 % (ss_cold)
+     - 4.3 to 7.1 % (ss_hot), 1.4 to 1.8 % (ss_cold)
      - ss_hot, ss_cold
-     - model parameters from the extracted core
+     - model parameters from schematic blocks around the extracted core
      - sign-off
    * - PA by code density at 59.94 MHz, 100 mV
      - 10 deg
-     - 0.62 deg (0.26 to 0.62)
+     - 0.44 deg (0.18 to 0.44)
      - all four
      - model
      - sign-off
@@ -217,31 +218,31 @@ capacitance, the other blocks as schematics), the schematic, the model, or the r
      - 3 deg
      - 0 deg
      - tt
-     - model and extracted core
+     - model and extracted macro
      - sign-off
    * - model against the trip angles of the same mismatch sample, three samples
      - 3 deg
-     - 0.6 deg (0.2 to 0.6)
+     - 0.6 deg (0.3 to 0.6)
      - tt
      - model and schematic
      - sign-off
    * - supply power during the phasor turn at 100 mV
      - 30 mW
-     - 29.26 mW
+     - 29.43 mW
      - tt
-     - extracted core
+     - extracted macro
      - sign-off
    * - supply power during the phasor turn at 100 mV
      - none
-     - 25.16, 24.24, 33.94 mW
+     - 25.30, 24.40, 34.14 mW
      - ss_hot, ss_cold, ff_cold
-     - extracted core
+     - extracted macro
      - sign-off
    * - capture setup and hold windows
      - 0.5 ns each (plan)
-     - 0.978 ns and 0.583 ns
+     - 0.934 ns and 0.670 ns
      - all four
-     - extracted core
+     - extracted macro
      - sign-off
    * - decoder testbench failures and unknown outputs after reset
      - 0
@@ -267,16 +268,28 @@ capacitance, the other blocks as schematics), the schematic, the model, or the r
      -
      - drawn core
      - sign-off (core)
+   * - macro DRC (KLayout deck and Magic), LVS and LEF check
+     - clean
+     - clean, matched, abstract accepted
+     -
+     - drawn macro
+     - sign-off (macro)
+   * - macro: wrong code bits over the eight sector centres at about 100 mV
+     - 0
+     - 0
+     - tt
+     - extracted macro
+     - sign-off (macro)
    * - core with ideal drive: decisions made on eight 10 mV steps, and skew
      - 8 of 8; 100 ps
-     - 8 of 8; 10.0 ps (5.0 to 10.0)
+     - 8 of 8; 10.2 ps (4.5 to 10.2)
      - all four
      - extracted core
      - sign-off (core)
 
 A PA of 0 deg means that every sector held exactly 25 of the 200 clocks of the phasor turn, which
 resolves each edge to 0.9 deg. The offset sigma of each channel at the pins over the 20 mismatch
-samples is 3.83, 3.93, 2.69 and 3.96 mV (schematic, tt), against a design budget of 3.8 mV a
+samples is 3.84, 3.95, 2.71 and 3.97 mV (schematic, tt), against a design budget of 3.8 mV a
 channel; channels 0, 1 and 3 are over it.
 
 **Untrimmed, boophase misses its 10 deg at 30 mV on most dice.** Each channel's offset moves its
@@ -287,8 +300,9 @@ is worth 5 to 8 deg a sigma; only the offset trim of the plan, which is not buil
 The 1 mV decision row holds in noiseless transients. With noise, a decision 1 mV from the trip
 point is wrong with probability Phi(-1 mV / sigma), where sigma is the model bench's noise
 estimate at the comparator input referred to the pins through the channel's gain along its own
-direction: 0.57, 0.66, 0.57 and 0.67 mV rms for channels 0 to 3 at ss_hot (3.9, 6.5, 4.1 and 6.6 %)
-and 0.45, 0.46, 0.45 and 0.46 mV at ss_cold (1.3, 1.5, 1.4 and 1.5 %).
+direction (schematic blocks around the extracted core): 0.58, 0.68, 0.59 and 0.68 mV rms for
+channels 0 to 3 at ss_hot (4.3, 7.0, 4.5 and 7.1 %) and 0.45, 0.47, 0.46 and 0.47 mV at ss_cold
+(1.4, 1.7, 1.5 and 1.8 %).
 
 Code table
 ----------
@@ -377,23 +391,23 @@ sampling edge, near the next one.
      - ff_cold
      - source
    * - rising clk_p to rising clk_out
-     - 0.573 ns
-     - 0.826 ns
-     - 0.768 ns
-     - 0.403 ns
-     - model bench (extracted core)
+     - 0.375 ns
+     - 0.524 ns
+     - 0.485 ns
+     - 0.274 ns
+     - model bench (schematic blocks around the extracted core, no wire between blocks)
    * - capture setup window (last data edge to clk_out)
-     - 1.035 ns
-     - 1.165 ns
-     - 1.246 ns
-     - 0.978 ns
-     - decision bench (extracted core)
+     - 0.962 ns
+     - 1.049 ns
+     - 1.164 ns
+     - 0.934 ns
+     - decision bench (extracted macro)
    * - capture hold window (clk_out to next data edge)
-     - 0.734 ns
-     - 0.583 ns
-     - 0.598 ns
-     - 0.828 ns
-     - decision bench (extracted core)
+     - 0.799 ns
+     - 0.692 ns
+     - 0.670 ns
+     - 0.849 ns
+     - decision bench (extracted macro)
 
 The capture windows count only the data edges of decisions taken 1 mV or more from a channel's
 trip point; a channel nearer its trip point decides later, and its edge may fall past clk_out
@@ -425,10 +439,12 @@ Power
 
 The power bench (``signoff sim benches/datasheet.toml power --corner tt``, the power half of ``make
 datasheet-runs``, on commit 4501900) puts each block on its own supply during a 100 mV phasor at
-tt, with the core's blocks as schematics. Its total, 29.24 mW, agrees with the sign-off phasor's
-29.26 mW on the extracted core in the sign-off run of commit fd69f42, whose circuits are the same.
-The current-mode blocks draw a constant current, so the power hardly moves with the input (29.26
-to 29.31 mW from 30 to 600 mV in the same sign-off run).
+tt, with the core's blocks as schematics. Its total, 29.24 mW, agreed with the sign-off phasor's
+29.26 mW on the extracted core in the sign-off run of commit fd69f42, whose circuits were the same.
+On the drawn macro (sign-off run of commit 2e78df2) the phasor draws 29.43 mW; the power bench was
+not rerun, so the table below is that of commit 4501900. The current-mode blocks draw a constant
+current, so the power hardly moves with the input (29.42 to 29.47 mW from 30 to 600 mV on the
+macro).
 
 .. list-table::
    :header-rows: 1
@@ -454,8 +470,8 @@ to 29.31 mW from 30 to 600 mV in the same sign-off run).
    * - total
      - 29.24
 
-The phasor power at the other corners is 25.16 mW (ss_hot), 24.24 mW (ss_cold) and 33.94 mW
-(ff_cold, 1.98 V), where no limit applies. The decoder's power is not included.
+The phasor power at the other corners is 25.30 mW (ss_hot), 24.40 mW (ss_cold) and 34.14 mW
+(ff_cold, 1.98 V) on the macro, where no limit applies. The decoder's power is not included.
 
 Curves
 ------
@@ -466,7 +482,7 @@ datasheet runs of commit 5bd51c5 (``make plots COMMIT=5bd51c5``), before the inp
 and the clock buffer's re-size, and were not redrawn. The frequency curve comes from the model
 and agreement benches of the sign-off run of commit fd69f42, and the front-end curves from two
 runs of the front-end bench at ss_hot (file headers of doc/curves.csv and the commands in
-doc/plots.py).
+doc/plots.py). None of them was redrawn on the drawn macro.
 
 .. image:: front_end.png
 
@@ -560,8 +576,9 @@ Every parameter comes from transistor benches of the blocks at the corner being 
    * - clk_out delay
      - rising edge of clk_p to rising edge of clk_out in the same transient
 
-At tt the model bench of the sign-off run of commit fd69f42 gave these parameters, on the extracted
-core. The noise is the rms value at the comparator input, 0.51 mV at the pins for channel 0.
+At tt the model bench of the sign-off run of commit 2e78df2 gave these parameters, on schematic
+blocks around the extracted core. The noise is the rms value at the comparator input, 0.51 mV at
+the pins for channel 0.
 
 .. list-table::
    :header-rows: 1
@@ -575,45 +592,45 @@ core. The noise is the rms value at the comparator input, 0.51 mV at the pins fo
      - d (ps)
      - tau (ps)
    * - 0 (I)
-     - 3.351
+     - 3.349
      - 0.000
-     - 0.754
+     - 0.084
      - 1.70
-     - 86.4
-     - 178.1
-     - 377.2
+     - 81.5
+     - 163.0
+     - 393.8
    * - 1 (I+Q)
-     - 1.785
-     - 1.785
+     - 1.783
+     - 1.783
      - 0.063
      - 1.45
-     - 86.4
-     - 186.7
-     - 370.5
+     - 81.5
+     - 171.0
+     - 387.2
    * - 2 (Q)
      - 0.000
-     - 3.351
+     - 3.349
      - 0.084
-     - 1.71
-     - 86.4
-     - 177.9
-     - 365.8
+     - 1.72
+     - 81.5
+     - 162.9
+     - 382.4
    * - 3 (Q-I)
-     - -1.785
-     - 1.785
+     - -1.783
+     - 1.783
      - 0.063
      - 1.46
-     - 86.4
-     - 186.5
-     - 367.0
+     - 81.5
+     - 170.9
+     - 383.6
 
-The sampling delay a_k is 103.9, 95.4 and 70.5 ps at ss_hot, ss_cold and ff_cold, and the
-decision delays 226 to 239, 187 to 194 and 139 to 145 ps. The input pole is about twice as slow as
+The sampling delay a_k is 96.9, 88.7 and 66.8 ps at ss_hot, ss_cold and ff_cold, and the
+decision delays 204 to 215, 170 to 176 and 128 to 135 ps. The input pole is about twice as slow as
 before the input buffer's repair (174.5 ps for channel 0 at tt in the sign-off run of commit
 5bd51c5), because the old buffer's peaking near 1 GHz lifted the front end's high-frequency gain.
-The agreement bench of the same run
-took these parameters and the transistors' phasor turn at 100 mV, both on the extracted core, and
-the model's PA on that turn equals theirs (0 deg).
+These parameters leave out the macro's wire loads between blocks. The agreement bench of the same
+run takes its own parameters and the transistors' phasor turn at 100 mV, both on the extracted
+macro, and the model's PA on that turn equals theirs (0 deg).
 
 What is not verified
 --------------------
@@ -621,11 +638,17 @@ What is not verified
 - The decoder's routed layout is not merged with the macro; the integrator places it on clk_out.
   The flow's own LVS is not run, because it fails as installed; the router's checks stand.
 - Three drawn blocks miss their own rows, which are open in signoff/pending: the flip-flop's
-  clock-to-output time (298 ps at ss_hot against the plan's 200 ps), the converter's delay (264.6
+  clock-to-output time (291.5 ps at ss_hot against the plan's 200 ps), the converter's delay (264.6
   ps at ss_cold against 250 ps) and the bias mirrors' output error (6.7 % at ff_cold against the
   project's 5 %). The whole-circuit rows that include them are met on the extracted macro.
-- The mismatch, offsets, slope and model_seeds benches simulate schematic blocks (with the
-  extracted core nowhere in them), and carry no wire load between blocks.
+- The flow bench times code[3:0] from the schematic flip-flop (0.189 ns at most from clk_out at ss
+  125 C under a 100 ps clock ramp) for the decoder's input delays. The drawn flip-flop is slower
+  (291.5 ps at ss_hot under the 120 ps 20 to 80 % ramp of its own row), so the decoder's input delay
+  is about 0.1 ns short there; its 0.175 ns of setup slack would cover that by estimate, but the
+  decoder was not timed against the drawn flip-flop.
+- The mismatch, offsets, slope and model_seeds benches simulate schematic blocks, and the model
+  bench schematic blocks around the extracted core; none of them carries the macro's wire loads
+  between blocks (the buffer outputs' 80 fF outside the core among them).
 - The extraction holds capacitance only: wire resistance and supply drop are not simulated. The
   static drop on the core's rails is a hand estimate from the drawn widths (``python3
   layout/rails.py``: the two tails of a channel differ by 19 uV at most, the two loads of a pair by
@@ -653,8 +676,8 @@ What is not verified
   setup window there at about 0.56 ns; it was not redone.
 - The decoder runs as RTL under d_cosim in the whole-circuit benches, with bridge delays taken
   from the cell library's typical corner; its gate-level netlist is not simulated.
-- The plan's offset budget of 3.8 mV a channel is missed by channels 0, 1 and 3 (3.83, 3.93 and
-  3.96 mV).
+- The plan's offset budget of 3.8 mV a channel is missed by channels 0, 1 and 3 (3.84, 3.95 and
+  3.97 mV).
 - The front end settles to the plan's 0.3 mV within one clock only through a designed cancellation:
   the input buffer's tail capacitance, with the drawn wiring on its source nodes, places a zero on
   the pole of the preamplifier's sum nodes. On the extracted macro the residual moves by about 0.2

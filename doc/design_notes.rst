@@ -791,9 +791,9 @@ rows are missed and stay open in signoff/pending; the whole-circuit rows that de
 blocks are met on the extracted macro.
 
 - The flip-flop's clock-to-output time (plan: under 200 ps at ss_hot), with q into 12 fF and clk
-  driven by the 120 ps (20 to 80 %) ramp that bounds clk_out in the delay line's own row, is 298 ps
-  at ss_hot and 318 ps at ss_cold; the schematic gives 213 and 222 ps under the same ramp, and 185
-  and 191 ps under a 100 ps ramp. Three drawings were tried: device rows from the shared helper
+  driven by the 120 ps (20 to 80 %) ramp that bounds clk_out in the delay line's own row, is 291.5
+  ps at ss_hot and 317.5 ps at ss_cold (CI run of 2e78df2); the schematic gives 207.6 and 216.2 ps
+  under the same ramp, and 185 and 191 ps under a 100 ps ramp. Three drawings were tried: device rows from the shared helper
   (343 ps at ss_cold under the 100 ps ramp), a dense n-under-p drawing with a met2 channel (291 ps),
   and that drawing with its pass-gate wires apart and the track spacing changed (a few ps). With
   every extracted capacitance removed the drawn devices give 193 ps, so most of the loss is the

@@ -417,7 +417,7 @@ covering part is not built yet.
        extracted one.
      - tests/test_bench_names.py
    * - G4
-     - On their own extractions the flip-flop's clock-to-output time (298 ps at ss_hot), the
+     - On their own extractions the flip-flop's clock-to-output time (291.5 ps at ss_hot), the
        converter's delay (264.6 ps at ss_cold) and the bias mirrors' error (6.7 % at ff_cold) miss
        their targets.
      - minor
