@@ -812,3 +812,19 @@ blocks are met on the extracted macro.
   as on the schematic: at 1.98 V the mirrors' outputs see about 1.2 V where their diodes see 0.6 V.
   A cascode or longer mirrors would close it, but would move every block's current, and the
   whole-circuit rows were met with the bias as it is.
+
+Run time of the extracted macro
+-------------------------------
+
+The first fresh-clone CI run of the drawn macro (commit 73a8cb1) took 193.9 CPU minutes, against
+the 180 that CI's two cores finish in 120 minutes. The extraction lists every finger as its own
+transistor, so the macro has 2,227 against the extracted core's 1,234, and the phasor, decision,
+front-end, model and agreement benches each ran about 1.5 to 1.8 times longer than on the
+extracted core with schematic blocks (decision 11.4 min a corner, phasor 9.5 min a run, on a
+machine that other simulations shared for part of the run). The model bench went back to
+schematic blocks around the extracted core, which the plan gives the statistical benches, and the
+decision bench now runs its same-sign sequences (97 of its 225 clocks) only at the slow corners,
+where the row that needs them is judged; at tt and ff_cold the capture windows come from the
+opposite-sign sequences, as they did before those sequences were added. The macro's own row runs at
+tt only, since the models configuration judges the extracted macro at every corner. The next CI
+run (commit 2e78df2) took 135.9 CPU minutes and 25.7 minutes of wall time.
