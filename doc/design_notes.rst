@@ -783,6 +783,44 @@ extracted core. At the 600 mV peak the narrower tails keep 0.135 V above saturat
 0.119 V at ss_cold (``signoff sim benches/crossings.toml headroom`` at the four locked corners,
 schematic blocks), against 0.141 and 0.123 V with the 10 um fingers.
 
+Capture edge on the drawn macro
+-------------------------------
+
+On the extracted macro clk_out rose about 0.29 ns later than on the extracted core with schematic
+blocks and wire estimates. The delay line alone took 0.805 ns at ss_hot drawn against 0.579 ns on
+its schematic: its two slow stages (L 0.5 um) are the most sensitive to their wiring, and the
+clock converter and clk_out (48 fF of wire against the 40 fF estimated) added the rest. The
+decision bench at ss_hot then read a code 53 ps after it switched and lost its trip-search
+bracket, and with the slow stages at L 0.35 um the hold window was 0.514 ns at ss_hot and 0.499 ns
+at ss_cold, against the plan's 0.5 ns. Drawn, the line gives (``signoff sim
+signoff/clock_delay.toml clock_delay``, ss_hot and ff_cold):
+
+.. list-table::
+   :header-rows: 1
+
+   * - slow stages' L (um)
+     - delay at ss_hot (ns)
+     - delay at ff_cold (ns)
+   * - 0.5 (schematic's)
+     - 0.805
+     - 0.42
+   * - 0.4
+     - 0.654
+     - 0.353
+   * - 0.35
+     - 0.585
+     - 0.321
+   * - 0.25
+     - 0.461
+     - 0.263
+   * - 0.2 (kept)
+     - 0.406
+     - 0.235
+
+At L 0.2 um the windows on the extracted macro are 0.934 to 1.164 ns before clk_out and 0.670 to
+0.849 ns after it over the four corners (CI run of 2e78df2), and the line's clk_out edge is 108 ps
+(20 to 80 %) at ss_cold, inside its own row's 120 ps.
+
 Rows of the drawn blocks
 ------------------------
 
