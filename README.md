@@ -269,9 +269,10 @@ flow 0.9 against 10, core_delay 0.5 against 5, and the macro bench 1.1 min again
 | run | wall time | CPU time (user and system) |
 |---|---|---|
 | `bash .ci/run` in a fresh clone of commit 2e78df2, shared beside it, 8 cores, `/usr/bin/time -v` | 25.7 min | 135.9 min (8,051 s user, 102 s system); exit 0 |
-| of it, `signoff run signoff/boophase.toml`: rows / planted faults | 17.2 min / 4.1 min | |
-| of it, `signoff run signoff/macro.toml`: DRC, LVS and pex / row / planted fault | 0.7 min / 1.1 min / 0.3 min | |
-| of it, `signoff run signoff/core.toml`: rows / planted faults | 0.5 min / 0.7 min | |
+| `bash .ci/run` in a fresh clone of commit ad4c152 (documents since 2e78df2), the same way | 30.2 min | 156.0 min (9,241 s user, 117 s system); exit 0, the same verdicts, boophase's values.csv identical to 2e78df2's |
+| of it (2e78df2), `signoff run signoff/boophase.toml`: rows / planted faults | 17.2 min / 4.1 min | |
+| of it (2e78df2), `signoff run signoff/macro.toml`: DRC, LVS and pex / row / planted fault | 0.7 min / 1.1 min / 0.3 min | |
+| of it (2e78df2), `signoff run signoff/core.toml`: rows / planted faults | 0.5 min / 0.7 min | |
 | `bash .ci/run` in a fresh clone of commit 73a8cb1, with the model bench on the extracted macro and the same-sign decision sequences at every corner, the same way | 37.8 min | 193.9 min (11,524 s user, 119 s system); boophase SIGNOFF FAIL, its buffer fault's patch no longer applying |
 | `bash .ci/run` in a fresh clone of commit fd69f42 (extracted core, the other blocks schematic), the same way | 21.2 min | 110.1 min (6,530 s user, 75 s system) |
 | `bash .ci/run` in a fresh clone of commit 8e65e64 (before the mismatch and phasor step limits) | 35.3 min | 206 min (12,260 s user, 106 s system) |
@@ -282,8 +283,9 @@ machine finishes in CI's 120 minutes (during that run other simulations shared t
 part of the time). The model bench went back to schematic blocks around the extracted core, as
 the plan has it for the statistical benches, and the decision bench runs its same-sign sequences,
 43 % of its clocks, only at the slow corners where their row is judged; the macro's own row runs
-at tt. At two runs at a time, the 136 CPU minutes come to about 68 minutes of wall time, inside
-CI's 120 (an estimate; no run was pinned to two cores).
+at tt. The same work took 136 and 156 CPU minutes in two fresh-clone runs on this machine; at two
+runs at a time, 156 CPU minutes come to about 78 minutes of wall time, inside CI's 120 (an
+estimate; no run was pinned to two cores).
 
 ## Layout of the project
 
