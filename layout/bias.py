@@ -31,12 +31,6 @@ def _stack(cell, box):
     return dv.via_stack(cell, box, "met1", "met2")
 
 
-def _port(cell, name, x, y):
-    box = dv.rect(cell, "met2", x - 0.45, y - 0.45, x + 0.45, y + 0.45)
-    dv.label(cell, name, x, y, "met2")
-    return box
-
-
 def draw(layout):
     cell = layout.create_cell("bias")
 
@@ -56,14 +50,8 @@ def draw(layout):
     mirror, _ = dv.cmos_row(cell, "bias_pg", diode_box.right + 1.6, N_DIFF, *MIRROR_N)
 
     # rails and taps
-    dv.rect(cell, "met1", 0, 0, width, RAIL)
-    dv.rect(cell, "met1", 0, HEIGHT - RAIL, width, HEIGHT)
-    dv.label(cell, "vss", width / 2, RAIL / 2)
-    dv.label(cell, "vdd", width / 2, HEIGHT - RAIL / 2)
-    dv.tap_bar(cell, db.DBox(0.4, 0.8, width - 0.4, 1.4))
-    dv.ntap_bar(cell, db.DBox(0.4, HEIGHT - 1.4, width - 0.4, HEIGHT - 0.8))
     finger = max(DIODE_P[0] / DIODE_P[2], MIRROR_P[0] / MIRROR_P[2])
-    dv.rect(cell, "nwell", 0.22, P_DIFF - finger - 0.18, width - 0.22, HEIGHT - 0.62)
+    dv.cmos_frame(cell, width, HEIGHT, P_DIFF - finger - 0.18, RAIL)
     for row in (diode, mirror):
         dv.rect(cell, "met1", row["s"].left, RAIL - 0.2, row["s"].right, row["s"].top)
 
@@ -85,14 +73,14 @@ def draw(layout):
         centre = gate.center()
         _stack(cell, db.DBox(gate.left, centre.y - TRACK / 2, gate.right, centre.y + TRACK / 2))
     dv.rect(cell, "met2", 0.5, iref_y - TRACK / 2, mirror["g"].right, iref_y + TRACK / 2)
-    _port(cell, "iref", 0.95, iref_y)
+    dv.port(cell, "iref", 0.95, iref_y)
 
     # mirror outputs: a port on each drain bus
     for name in OUTPUTS:
         bus = mirrors[name]["d"]
         x = bus.center().x
         _stack(cell, db.DBox(x - 0.45, bus.bottom, x + 0.45, bus.top))
-        _port(cell, name, x, bus.center().y)
+        dv.port(cell, name, x, bus.center().y)
     return cell
 
 

@@ -38,14 +38,8 @@ def draw(layout):
     width = x - STAGE_GAP + EDGE + 1.0
 
     # rails, with the substrate and well taps under them
-    dv.rect(cell, "met1", 0, 0, width, RAIL)
-    dv.rect(cell, "met1", 0, HEIGHT - RAIL, width, HEIGHT)
-    dv.label(cell, "vss", width / 2, RAIL / 2)
-    dv.label(cell, "vdd", width / 2, HEIGHT - RAIL / 2)
-    dv.tap_bar(cell, db.DBox(0.4, 0.8, width - 0.4, 1.4))
-    dv.ntap_bar(cell, db.DBox(0.4, HEIGHT - 1.4, width - 0.4, HEIGHT - 0.8))
     well_bottom = min(P_DIFF - p_size[0] / p_size[2] for _, p_size in STAGES) - 0.18
-    dv.rect(cell, "nwell", 0.22, well_bottom, width - 0.22, HEIGHT - 0.62)
+    dv.cmos_frame(cell, width, HEIGHT, well_bottom, RAIL)
 
     # sources into the rails
     for n, p in stages:
@@ -79,8 +73,7 @@ def draw(layout):
     for name, x, port_x in (("in", gates[0], 0.5), ("out", outputs[-1], width - 0.5)):
         dv.rect(cell, "met2", min(x, port_x) - TRACK / 2, y - TRACK / 2, max(x, port_x) + TRACK / 2, y + TRACK / 2)
         stack(x, y)
-        box = dv.rect(cell, "met2", port_x - 0.45, y - 0.45, port_x + 0.45, y + 0.45)
-        dv.label(cell, name, box.center().x, box.center().y, "met2")
+        dv.port(cell, name, port_x, y)
     return cell
 
 

@@ -463,3 +463,23 @@ def cmos_row(cell, name, x, diff_edge, w, l, nf, p=False, lvt=False):
         trans = db.DTrans(db.DVector(x, diff_edge - diff_bottom))
     cell.insert(db.DCellInstArray(child.cell_index(), trans))
     return {key: box.transformed(trans) for key, box in device.terminals.items()}, device.bbox.transformed(trans)
+
+
+def cmos_frame(cell, width, height, well_bottom, rail=2.8):
+    """Rails of a CMOS block: met1 vss along the bottom and vdd along the top, each rail-high and
+    labelled, with a p-tap bar under vss, an n-tap bar under vdd, and one n-well from well_bottom up
+    over the n-tap."""
+    rect(cell, "met1", 0, 0, width, rail)
+    rect(cell, "met1", 0, height - rail, width, height)
+    label(cell, "vss", width / 2, rail / 2)
+    label(cell, "vdd", width / 2, height - rail / 2)
+    tap_bar(cell, db.DBox(0.4, 0.8, width - 0.4, 1.4))
+    ntap_bar(cell, db.DBox(0.4, height - 1.4, width - 0.4, height - 0.8))
+    rect(cell, "nwell", 0.22, well_bottom, width - 0.22, height - 0.62)
+
+
+def port(cell, name, x, y, size=0.9):
+    """A signal port: a met2 square centred on (x, y) with its label."""
+    box = rect(cell, "met2", x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+    label(cell, name, x, y, "met2")
+    return box

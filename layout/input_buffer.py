@@ -216,7 +216,6 @@ def draw(layout):
         upper = dv.transistor_row(cell, x, lower.bbox.top + ROW_GAP, w / PAIR_SEGMENTS, l, nf // PAIR_SEGMENTS,
                                   lvt=True, bus=PAIR_BUS)
         segments.append(((lower, column[0]), (upper, column[1])))
-    lower_top = segments[0][0][0].bbox.top
     upper_top = segments[0][1][0].bbox.top
 
     # substrate taps on both sides of the pair, tied through li1 to the ring
