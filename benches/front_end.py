@@ -50,17 +50,9 @@ wrdata front_end.dat {saved}
 """
 
 def saved():
-    names = ["v(i_p)", "v(i_n)", "v(q_p)", "v(q_n)", latch_node("p"), latch_node("n")]
+    names = ["v(i_p)", "v(i_n)", "v(q_p)", "v(q_n)", *bench.latch_nodes()]
     names += [f"v(xdut.{node})" for node in ("bip", "bin", "bqp", "bqn")]
-    return names + [f"v({bench.node('xcore', f'o{channel}{side}')})" for channel in range(4) for side in "pn"]
-
-
-def latch_node(side):
-    return f"v({bench.node('xcore', f'latch{side}')})"
-
-
-def output(channel):
-    return f"v({bench.node('xcore', f'o{channel}p')}) - v({bench.node('xcore', f'o{channel}n')})"
+    return names + [probe for channel in range(4) for probe in bench.channel_nodes(channel)]
 
 
 def gains_text():
@@ -71,7 +63,7 @@ def gains_text():
     for source, pin, name in (("vi_from", "v(i_p) - v(i_n)", "gain_i"), ("vq_from", "v(q_p) - v(q_n)", "gain_q")):
         lines += [f"dc {source} $emf_low $emf_span $emf_span", f"let pin = {pin}"]
         for channel in range(4):
-            lines += [f"let out = {output(channel)}", "let gain = (out[2] - out[0]) / (pin[2] - pin[0])",
+            lines += [f"let out = {bench.channel_output(channel)}", "let gain = (out[2] - out[0]) / (pin[2] - pin[0])",
                       f'echo "{name} {channel} $&gain"']
         lines.append(f"alter {source} dc = 0")
     return "\n".join(lines)
@@ -121,7 +113,7 @@ def main():
     netlist_header, netlist = bench.header()
     deck = DECK.format(header=netlist_header, netlist=netlist, circuit=bench.whole_circuit(), stimulus=bench.STIMULUS,
                        code_loads=bench.CODE_LOADS, ratio=bench.RATIO, gains=gains_text(),
-                       ac=AC.format(front=output(0)), saved=" ".join(saved()), body="\n".join(body))
+                       ac=AC.format(front=bench.channel_output(0)), saved=" ".join(saved()), body="\n".join(body))
     try:
         text = bench.run(folder, "front_end", deck)
         pin = bench.value(text, "pin_amplitude")
@@ -134,7 +126,8 @@ def main():
         return 1
 
     time = data["time"]
-    latch = falling_edges(time, data[latch_node("p")] - data[latch_node("n")])
+    latch_p, latch_n = bench.latch_nodes()
+    latch = falling_edges(time, data[latch_p] - data[latch_n])
     begins = [START + index * bench.PERIOD for index in range(len(steps))]
     pairs = [(begins[first], begins[last]) for _, _, first, last in events]
     rows = []
@@ -145,7 +138,8 @@ def main():
         for channel in range(4):
             angle = math.radians(45 * channel)
             gain = gains[("gain_i", channel)] * math.cos(angle) + gains[("gain_q", channel)] * math.sin(angle)
-            signal = data[f"v({bench.node('xcore', f'o{channel}p')})"] - data[f"v({bench.node('xcore', f'o{channel}n')})"]
+            positive, negative = bench.channel_nodes(channel)
+            signal = data[positive] - data[negative]
             for (direction, sign, _, _), residual in zip(events, step_residuals(time, signal, latch, pairs, gain)):
                 rows.append((channel, direction, sign, gain, residual))
         shoots = []

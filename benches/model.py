@@ -41,12 +41,6 @@ MAX_SEARCH_ANGLE_DEG = 45
 # The tracking master latch has a gain near 2. The noise bench's operating point can leave a comparator
 # regenerating (comparator 2 of the schematic at ff_cold, gain 41000), which makes its noise vanish.
 LATCH_GAIN_RANGE = (1.0, 10.0)
-def latch_clock():
-    """The H tree is extracted without resistance, so the four comparators share one latch clock net
-    in the extracted circuit as in the schematic."""
-    return {channel: (f"v({bench.node('xcore', 'latchp')})", f"v({bench.node('xcore', 'latchn')})") for channel in range(4)}
-
-
 TOP = bench.ROOT / "benches" / "model_top.sv"
 SOURCES = [bench.ROOT / "model" / "boophase_model.sv", bench.ROOT / "rtl" / "decoder.sv"]
 
@@ -114,10 +108,6 @@ set num_threads=1
 """
 
 
-def channel_output(channel):
-    return f"v({bench.node('xcore', f'o{channel}p')}) - v({bench.node('xcore', f'o{channel}n')})"
-
-
 def master_nodes(channel):
     """The master latch outputs; an extracted cell keeps the schematic's names, flattened with _."""
     return bench.node("xcore", f"xcomparator{channel}", "masterp"), bench.node("xcore", f"xcomparator{channel}", "mastern")
@@ -132,7 +122,7 @@ def weights_text():
         lines += [f"dc {source} $emf_low $emf_span $emf_step", f"let pin = {pin}",
                   "let last = length(pin) - 1"]
         for channel in range(4):
-            lines += [f"let out = {channel_output(channel)}",
+            lines += [f"let out = {bench.channel_output(channel)}",
                       "let gain = (out[last] - out[0]) / (pin[last] - pin[0])",
                       f'echo "{name} {channel} $&gain"', f'set {name}{channel} = "$&gain"']
         lines += [f"alter {source} dc = 0"]
@@ -227,14 +217,14 @@ def noise_text():
     its comparator input: the master latch output noise while tracking, over the latch's own gain."""
     lines = ["op", "ac lin 3 1meg 59.9365meg"]
     for channel in range(4):
-        lines += [f"let pin = v(i_p) - v(i_n)", f"let out = {channel_output(channel)}",
+        lines += [f"let pin = v(i_p) - v(i_n)", f"let out = {bench.channel_output(channel)}",
                   "let master = v({}) - v({})".format(*master_nodes(channel)),
                   "let lag = cph(pin)[length(pin) - 1] - cph(pin)[0] - cph(out)[length(out) - 1] + cph(out)[0]",
                   f'echo "lag_i {channel} $&lag"',
                   "let latch_gain = mag(master[0]) / mag(out[0])", f'echo "latch_gain {channel} $&latch_gain"']
     lines += ["alter vi ac = 0", "alter vq ac = 1", "ac lin 3 1meg 59.9365meg"]
     for channel in range(4):
-        lines += [f"let pin = v(q_p) - v(q_n)", f"let out = {channel_output(channel)}",
+        lines += [f"let pin = v(q_p) - v(q_n)", f"let out = {bench.channel_output(channel)}",
                   "let lag = cph(pin)[length(pin) - 1] - cph(pin)[0] - cph(out)[length(out) - 1] + cph(out)[0]",
                   f'echo "lag_q {channel} $&lag"']
     for channel in range(4):
@@ -262,7 +252,9 @@ def extract(folder, schematic_core, extra_body="", extra_stop=0.0, half_bracket=
     circuit = deck_circuit(schematic_core)
     saved = ["v(clk_p)", "v(clk_n)", "v(clk_out)"]
     saved += [f"v(xdut.c{channel}{side})" for channel in range(4) for side in "pn"]
-    saved += sorted({node for nodes in latch_clock().values() for node in nodes})
+    # the H tree is extracted without resistance, so the four comparators share one latch clock net
+    # in the extracted circuit as in the schematic
+    saved += list(bench.latch_nodes())
     stop = transient_end(half_bracket) + extra_stop
     body = [directions_text(), bench.start(START, f"{stop + STEP:.4g}", TMAX)]
     body += [search_text(pair, half_bracket) + "\n" + delay_text(pair) for pair in PAIRS]
@@ -317,7 +309,7 @@ def extract(folder, schematic_core, extra_body="", extra_stop=0.0, half_bracket=
             samplings, decisions = [], []
             for position, kind in ((1, "rise"), (2, "fall")):
                 begin = delays_begin + position * DELAY_STEP
-                latch_positive, latch_negative = latch_clock()[channel]
+                latch_positive, latch_negative = bench.latch_nodes()
                 sampling = sampling_delay(time, clock, data[latch_positive], data[latch_negative], begin,
                                           bench.PERIOD / 2)
                 if sampling is None:

@@ -122,6 +122,21 @@ def node(*path):
     return "xdut." + ".".join(path)
 
 
+def channel_nodes(channel):
+    """The probes of a channel's gain-stage outputs, positive and negative."""
+    return tuple(f"v({node('xcore', f'o{channel}{side}')})" for side in "pn")
+
+
+def channel_output(channel):
+    """A channel's differential gain-stage output, as a control-language expression."""
+    return " - ".join(channel_nodes(channel))
+
+
+def latch_nodes():
+    """The probes of the latch clock lines, latchp and latchn, which the four comparators share."""
+    return tuple(f"v({node('xcore', f'latch{side}')})" for side in "pn")
+
+
 def run(folder, name, deck, expected=None):
     """Run one deck in batch mode and return its output; raise on any ngspice error. expected is a
     pattern of error lines that the bench reads as a result (a measure that found no crossing);
