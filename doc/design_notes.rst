@@ -694,6 +694,10 @@ mV, 4.37 mV at most), because each side's four strips are placed p n n p in both
 buffers' tails share their rows in common centroid and were not estimated, nor were the rails of
 the converter and flip-flop rows, whose blocks carry 0.25 mA or less.
 
+The macro's own bench first reported 7 wrong code bits at every corner: its sector source stepped
+to sector 1 at the first step time, so each sector was read against the code of the one before.
+The source now holds sector 0 for the first three clocks, and the bench reads 0 wrong bits.
+
 netgen matched the assembled macro to circuits/boophase.sp on its first run. The macro's estimated
 wire loads are gone from circuits/boophase.sp: the whole-circuit benches simulate the extracted
 macro. There the buffer outputs carry 116 to 123 fF of wire (36 fF of it inside the core), the
