@@ -270,6 +270,7 @@ flow 0.9 against 10, core_delay 0.5 against 5, and the macro bench 1.1 min again
 |---|---|---|
 | `bash .ci/run` in a fresh clone of commit 2e78df2, shared beside it, 8 cores, `/usr/bin/time -v` | 25.7 min | 135.9 min (8,051 s user, 102 s system); exit 0 |
 | `bash .ci/run` in a fresh clone of commit ad4c152 (documents since 2e78df2), the same way | 30.2 min | 156.0 min (9,241 s user, 117 s system); exit 0, the same verdicts, boophase's values.csv identical to 2e78df2's |
+| `bash .ci/run` in a fresh clone of commit 2a81a16 (two refactors that leave the drawn GDS and the benches' outputs unchanged), the same way | 32.5 min | 171.1 min (10,140 s user, 127 s system); exit 0, the same verdicts, boophase's values.csv identical to 2e78df2's; the phasor runs took up to 9.8 min and decision up to 10.5 min |
 | of it (2e78df2), `signoff run signoff/boophase.toml`: rows / planted faults | 17.2 min / 4.1 min | |
 | of it (2e78df2), `signoff run signoff/macro.toml`: DRC, LVS and pex / row / planted fault | 0.7 min / 1.1 min / 0.3 min | |
 | of it (2e78df2), `signoff run signoff/core.toml`: rows / planted faults | 0.5 min / 0.7 min | |
@@ -283,9 +284,10 @@ machine finishes in CI's 120 minutes (during that run other simulations shared t
 part of the time). The model bench went back to schematic blocks around the extracted core, as
 the plan has it for the statistical benches, and the decision bench runs its same-sign sequences,
 43 % of its clocks, only at the slow corners where their row is judged; the macro's own row runs
-at tt. The same work took 136 and 156 CPU minutes in two fresh-clone runs on this machine; at two
-runs at a time, 156 CPU minutes come to about 78 minutes of wall time, inside CI's 120 (an
-estimate; no run was pinned to two cores).
+at tt. The same work took 136, 156 and 171 CPU minutes in three fresh-clone runs on this machine,
+with no other work on it, so the margin to the 180 minutes is thin; at two runs at a time, 171 CPU
+minutes come to about 86 minutes of wall time, inside CI's 120 (an estimate; no run was pinned to
+two cores). Every time-out is at least three times the longest run of the slowest of those runs.
 
 ## Layout of the project
 
