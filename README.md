@@ -42,7 +42,9 @@ The figures below are from `bash .ci/run` on commit 2e78df2 in a fresh clone wit
 the specification's words), made on 2026-12-24. signoff/boophase.toml, signoff/core.toml and
 signoff/macro.toml ended SIGNOFF PASS; the configurations of the drawn blocks ended SIGNOFF PASS
 (input buffer, delay line) or SIGNOFF OPEN (bias, converter, flip-flop, each with its one row open
-in signoff/pending). Later commits change documents and the wording of signoff/pending only.
+in signoff/pending). Later commits change documents, the wording of signoff/pending, and the code
+in two refactors whose fresh-clone CI run (2a81a16, under the CPU table) gave the same verdicts and
+an identical values.csv.
 
 The whole macro is drawn (layout/macro.py) and passes the kit's KLayout deck, Magic's rules,
 netgen and signoff's LEF check in its own configuration. The whole-circuit benches (phasor,
