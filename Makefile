@@ -45,8 +45,12 @@ phasor: setup layout
 slope mismatch offsets decision front_end model model_seeds agreement: setup layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
-# the decoder's testbenches in Icarus, and its stock OpenROAD flow at the slow and fast corners
-logic flow: setup
+# the decoder's testbenches in Icarus, and its stock OpenROAD flow timed on the extracted macro's
+# clk_out and code edges
+logic: setup
+	signoff sim $(CONFIG) $@ --corner tt
+
+flow: setup layout
 	signoff sim $(CONFIG) $@ --corner tt
 
 # the ends of the input range at the slow and fast corners, outside CI

@@ -4,11 +4,11 @@ create_clock -name clk -period 2.0 [get_ports clk]
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
-# the 100 ps full-swing clk_out edge of the flip-flop simulation, 60 ps from 20 to 80 %
-set_input_transition 0.06 [get_ports clk]
-
-# code is launched by the capture flip-flops on the clk_out net that is this clock's root, so the
-# delays are their simulated clock-to-output times (slow corner -max, fast corner -min)
+# clk is the macro's clk_out, and code is launched by its capture flip-flops on the same edge. The
+# delays and 20-80 % edges are the extracted macro's at the decoder's pins (the slowest over ss at
+# 125 C and -40 C for -max, ff at -40 C for -min).
+set_input_transition -max $::env(CLK_SLEW_MAX_NS) [get_ports clk]
+set_input_transition -min $::env(CLK_SLEW_MIN_NS) [get_ports clk]
 set_input_delay -clock clk -max $::env(CODE_DELAY_MAX_NS) [get_ports code*]
 set_input_delay -clock clk -min $::env(CODE_DELAY_MIN_NS) [get_ports code*]
 set_input_transition -max $::env(CODE_SLEW_MAX_NS) [get_ports code*]

@@ -1,3 +1,6 @@
+"""The decoder's flow bench: code's input delays and clk_out's edge from the extracted macro, the stock
+OpenROAD flow for sky130hd, and OpenSTA on the routed block at each of its Liberty corners."""
+
 import math
 import os
 import re
@@ -6,56 +9,84 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from boophase import bench
+from boophase.measures import IncompleteResult, check_pin_amplitude
+from boophase.waveforms import falling_edges, read_wrdata, rising_edges, transition_times
 
 FLOW = bench.ROOT / "flow"
 WORK = bench.ROOT / "build" / "flow"
 ORFS = WORK / "orfs"
 STEPS = "sky130hd/decoder/base"
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
+LIBERTY_DIR = KIT / "libs.ref" / "sky130_fd_sc_hd" / "lib"
 
-# process, supply, temperature and passives of the capture flip-flop simulations
-TRANSISTORS = {"slow": ("ss", 1.62, 125, "high"), "fast": ("ff", 1.98, -40, "low")}
+# Corners of the extracted macro (process, supply, temperature, passives): the slow corner at both
+# temperature ends gives code's latest edges, and the fast cold corner its earliest.
+MACRO_CORNERS = {"ss_hot": ("ss", 1.62, 125, "high"), "ss_cold": ("ss", 1.62, -40, "high"),
+                 "ff_cold": ("ff", 1.98, -40, "low")}
+LATE = ("ss_hot", "ss_cold")
+EARLY = ("ff_cold",)
 
-# a sky130_fd_sc_hd buffer input, until the routed netlist gives the real pins
-FIRST_PIN_PF = 0.002
+# The decoder is timed with each Liberty alone: the slow one at both temperature ends, which the
+# kit gives at 1.60 V, and the fast one.
+TIMING_CORNERS = {"slow_hot": "sky130_fd_sc_hd__ss_100C_1v60.lib", "slow_cold": "sky130_fd_sc_hd__ss_n40C_1v60.lib",
+                  "fast": "sky130_fd_sc_hd__ff_n40C_1v95.lib"}
 
-DECK = """capture flip-flop clock to output, {process} {vdd} V {temp} C
+# The decoder's input cells on the macro's pins, first as the flow places them (buffer_ports' buf_2 on
+# each input, the clock tree's root buffer on clk), then as the routed block has them, and the wire
+# between the macro and the decoder
+PORTS = [f"code{bit}" for bit in range(4)] + ["clk_out"]
+FIRST_LOADS = dict({f"code{bit}": "sky130_fd_sc_hd__buf_2" for bit in range(4)}, clk_out="sky130_fd_sc_hd__clkbuf_8")
+WIRE_FF = dict({f"code{bit}": 10 for bit in range(4)}, clk_out=40)
+
+# 100 mV at the pins, I and Q at the centres of sectors 4 and 0 in alternate clocks from the sector
+# 0 of the operating point, so that every code bit changes at every clk_out edge
+AMPLITUDE = 0.1
+SECTORS = (202.5, 22.5)
+# steps start 0.35 ns after a falling (sampling) clock edge, as in the decision bench
+START = bench.FIRST_FALL + bench.PERIOD + 0.35e-9
+STEPS_RUN = 3
+# a decision reaches the code pins on the second clk_out edge after its step begins
+FIRST_JUDGED = START + 1.5 * bench.PERIOD
+MAX_STEP = "20p"
+
+DECK = """boophase macro, clk_out and code edges at {corner}
 {models}
-.include {root}/circuits/capture_ff.sp
+.include {netlist}
+.include {cells}
 .temp {temp}
+.param vdd={vdd}
 
-vsupply vdd 0 {vdd}
-vclk clk 0 pulse(0 {vdd} 1n 100p 100p 0.9n 2n)
-vd d 0 pwl(0 0 2.2n 0 2.3n {vdd} 4.2n {vdd} 4.3n 0)
-xff d clk q vdd 0 capture_ff
+{stimulus}
+xdut i_p i_n q_p q_n clk_p clk_n iref code0 code1 code2 code3 clk_out vdd 0 boophase
 
-* decoder input pin and 10 fF of wire
-cpin q 0 {pin_pf:.6f}p
-xwire q 0 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+* the decoder's input cells and the wire between the macro and the decoder
+{loads}
 
+.options klu
 .control
 set num_threads=1
-tran 1p 7n
-meas tran rise trig v(clk) val={half} rise=2 targ v(q) val={half} td=2.5n rise=1
-meas tran fall trig v(clk) val={half} rise=3 targ v(q) val={half} td=4.5n fall=1
-meas tran rise_slew trig v(q) val={low} td=2.5n rise=1 targ v(q) val={high} td=2.5n rise=1
-meas tran fall_slew trig v(q) val={high} td=4.5n fall=1 targ v(q) val={low} td=4.5n fall=1
-meas tran q_high find v(q) at=4.9n
-meas tran q_low find v(q) at=6.9n
-{echoes}
+set wr_singlescale
+set wr_vecnames
+{ratio}
+save {saved}
+{body}
+wrdata macro.dat {saved}
 .endc
 .end
 """
 
-MEASURES = ("rise", "fall", "rise_slew", "fall_slew", "q_high", "q_low")
+SAVED = ["v(clk_p)", "v(clk_n)", "v(clk_out)", "v(i_p)", "v(i_n)"] + [f"v(code{bit})" for bit in range(4)]
 
 
 def models(process, passives):
     """The kit's model files of one corner, the list that its library section and signoff's header
     include. Including them directly takes 0.2 s, against 4 s for a .lib call on sky130.lib.spice."""
-    kit = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "combined"
+    kit = KIT / "libs.tech" / "combined"
     files = [f"continuous/parameters_fet_{process}.spice", f"continuous/parameters_res_{passives}.spice",
              f"continuous/parameters_cap_{passives}.spice"]
     files += [f"continuous/models_{kind}.spice" for kind in ("global", "fet", "bjt", "diodes", "resistors", "capacitors")]
@@ -66,34 +97,90 @@ def models(process, passives):
     return "\n".join(lines + [f".include {kit / name}" for name in files])
 
 
-def clock_to_output(corner, pin_pf, name):
-    """Delays and 20-80 slews of q in ns, clocked at one corner with pin_pf on q."""
-    process, vdd, temp, passives = TRANSISTORS[corner]
-    folder = WORK / "spice"
+def loads(cells):
+    lines = []
+    for port in PORTS:
+        lines += [f"xload_{port} {port} 0 0 vdd vdd load_{port} {cells[port]}", f"cwire_{port} {port} 0 {WIRE_FF[port]}f"]
+    return "\n".join(lines)
+
+
+def stimulus_text():
+    """The steps of the run: I and Q at the two sector centres in turn, one clock each."""
+    lines = [bench.start(START, f"{START + (STEPS_RUN + 1) * bench.PERIOD:.4g}", MAX_STEP)]
+    for index in range(STEPS_RUN):
+        angle = math.radians(SECTORS[index % 2])
+        lines.append(bench.step(f"{AMPLITUDE * math.cos(angle):.9f}", f"{AMPLITUDE * math.sin(angle):.9f}",
+                                bench.PERIOD))
+        if index == 0:
+            lines += ["let pin = v(i_p)[last] - v(i_n)[last]", 'echo "pin_i = $&pin"']
+    lines.append(f"let stepend = stepend + {bench.PERIOD}\ndelete all\nstop when time > $&stepend\nresume")
+    return "\n".join(lines)
+
+
+def macro_edges(corner, netlist, cells):
+    """clk_p to clk_out, clk_out to each code bit (vdd/2 to vdd/2) and the 20-80 % edges of clk_out and
+    the code bits, in ns, from the extracted macro at one corner."""
+    process, vdd, temp, passives = MACRO_CORNERS[corner]
+    folder = WORK / "macro" / corner
     folder.mkdir(parents=True, exist_ok=True)
     # the kit's init selects the hsa mode in which the models read nf, as signoff's runs do
-    shutil.copy(Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "ngspice" / "spinit", folder / ".spiceinit")
-    deck = DECK.format(process=process, vdd=vdd, temp=temp, models=models(process, passives), root=bench.ROOT,
-                       pin_pf=pin_pf, half=vdd / 2, low=0.2 * vdd, high=0.8 * vdd,
-                       echoes="\n".join(f'echo "{key} = $&{key}"' for key in MEASURES))
-    output = bench.run(folder, name, deck)
-    figures = {key: bench.value(output, key) for key in MEASURES}
-    if figures["q_high"] < 0.9 * vdd or figures["q_low"] > 0.1 * vdd:
-        raise RuntimeError(f"q does not reach the rails in {name}.sp")
-    return {key: 1e9 * figures[key] for key in MEASURES[:4]}
+    shutil.copy(KIT / "libs.tech" / "ngspice" / "spinit", folder / ".spiceinit")
+    deck = DECK.format(corner=corner, models=models(process, passives), netlist=netlist, temp=temp, vdd=vdd,
+                       cells=KIT / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice",
+                       stimulus=bench.STIMULUS.format(vdd=vdd), loads=loads(cells), ratio=bench.RATIO,
+                       saved=" ".join(SAVED), body=stimulus_text())
+    output = bench.run(folder, "macro", deck)
+    # the first step puts I at its projection, 100 mV cos(202.5 deg) at the pins
+    check_pin_amplitude(-bench.value(output, "pin_i"), -AMPLITUDE * math.cos(math.radians(SECTORS[0])))
+    data = read_wrdata(folder / "macro.dat", SAVED)
+    time = data["time"]
+    end = time[-1]
+
+    clock = rising_edges(time, data["v(clk_p)"] - data["v(clk_n)"], 0.0)
+    clock_out = rising_edges(time, data["v(clk_out)"], vdd / 2)
+    judged = [edge for edge in clock_out if FIRST_JUDGED < edge < end - 0.5 * bench.PERIOD]
+    if len(judged) < 2:
+        raise IncompleteResult(f"{len(judged)} clk_out edges to judge at {corner}, at least 2 are needed")
+    clock_delays = []
+    for edge in judged:
+        before = clock[clock < edge]
+        if not len(before) or edge - before[-1] > bench.PERIOD:
+            raise IncompleteResult(f"no clk_p edge within a clock before the clk_out edge at {1e9 * edge:.3f} ns")
+        clock_delays.append(edge - before[-1])
+
+    code_delays, code_edges = [], []
+    for bit in range(4):
+        signal = data[f"v(code{bit})"]
+        crossings = np.sort(np.concatenate([rising_edges(time, signal, vdd / 2), falling_edges(time, signal, vdd / 2)]))
+        for edge in judged:
+            after = crossings[(crossings > edge) & (crossings < edge + bench.PERIOD / 2)]
+            if len(after) != 1:
+                raise IncompleteResult(f"code{bit} crosses vdd/2 {len(after)} times in the half clock after the "
+                                       f"clk_out edge at {1e9 * edge:.3f} ns at {corner}, where it should change once")
+            code_delays.append(after[0] - edge)
+        rises, falls = transition_times(time, signal, 0.0, vdd, judged[0], end)
+        if not len(rises) or not len(falls):
+            raise IncompleteResult(f"code{bit} has {len(rises)} rises and {len(falls)} falls to time at {corner}")
+        code_edges += list(rises) + list(falls)
+    clock_rises, _ = transition_times(time, data["v(clk_out)"], 0.0, vdd, judged[0] - 0.5 * bench.PERIOD, end)
+    if len(clock_rises) < len(judged):
+        raise IncompleteResult(f"{len(clock_rises)} timed clk_out rises at {corner}, fewer than the judged edges")
+    return {"clock": (1e9 * min(clock_delays), 1e9 * max(clock_delays)),
+            "code": (1e9 * min(code_delays), 1e9 * max(code_delays)),
+            "code_slew": (1e9 * min(code_edges), 1e9 * max(code_edges)),
+            "clock_slew": (1e9 * min(clock_rises), 1e9 * max(clock_rises))}
 
 
-def input_delays(pins, name):
-    slow = clock_to_output("slow", pins["slow"], f"{name}_slow")
-    fast = clock_to_output("fast", pins["fast"], f"{name}_fast")
-    return {"CODE_DELAY_MAX_NS": max(slow["rise"], slow["fall"]),
-            "CODE_DELAY_MIN_NS": min(fast["rise"], fast["fall"]),
-            "CODE_SLEW_MAX_NS": max(slow["rise_slew"], slow["fall_slew"]),
-            "CODE_SLEW_MIN_NS": min(fast["rise_slew"], fast["fall_slew"])}
-
-
-def constraints(delays):
-    return {key: f"{value:.4f}" for key, value in delays.items()}
+def constraints(edges):
+    """The SDC's figures: code's latest delay and slowest edge over the slow corners, its earliest
+    delay and fastest edge at the fast corner, and clk_out's edge likewise."""
+    figures = {"CODE_DELAY_MAX_NS": max(edges[corner]["code"][1] for corner in LATE),
+               "CODE_DELAY_MIN_NS": min(edges[corner]["code"][0] for corner in EARLY),
+               "CODE_SLEW_MAX_NS": max(edges[corner]["code_slew"][1] for corner in LATE),
+               "CODE_SLEW_MIN_NS": min(edges[corner]["code_slew"][0] for corner in EARLY),
+               "CLK_SLEW_MAX_NS": max(edges[corner]["clock_slew"][1] for corner in LATE),
+               "CLK_SLEW_MIN_NS": min(edges[corner]["clock_slew"][0] for corner in EARLY)}
+    return {key: f"{value:.4f}" for key, value in figures.items()}
 
 
 def run(command, log, variables):
@@ -104,20 +191,28 @@ def run(command, log, variables):
     return log.read_text()
 
 
-def liberty(corner):
-    """The flow's own Liberty file of a corner, from config.mk."""
-    found = re.search(rf"^export {corner.upper()}_LIB_FILES = (\S+)$", (FLOW / "config.mk").read_text(), re.MULTILINE)
-    if not found:
-        raise RuntimeError(f"config.mk sets no {corner.upper()}_LIB_FILES")
-    return found.group(1).replace("$(PDK_ROOT)", os.environ["PDK_ROOT"])
-
-
-def openroad(step, corner, delays):
-    variables = dict(constraints(delays), TIMING_STEP=step, TIMING_LIB=liberty(corner),
+def openroad(step, corner, variables):
+    variables = dict(variables, TIMING_STEP=step, TIMING_LIB=str(LIBERTY_DIR / TIMING_CORNERS[corner]),
                      TIMING_ODB=str(ORFS / "results" / STEPS / "5_route.odb"), TIMING_SDC=str(FLOW / "decoder.sdc"),
                      TIMING_RC_RULES=str(Path(os.environ["FLOW_HOME"]) / "platforms" / "sky130hd" / "rcx_patterns.rules"))
     command = ["openroad", "-no_init", "-no_splash", "-threads", "1", "-exit", str(FLOW / "timing.tcl")]
     return run(command, WORK / f"{step}_{corner}.log", variables)
+
+
+def routed_loads(text):
+    """The input that the routed decoder hangs on each code port and on clk: one buffer's A pin each,
+    which the macro's simulation can put on its pin."""
+    found = {}
+    for port, pin, cell in re.findall(r"^port (\S+): (\S+) (\S+)$", text, re.MULTILINE):
+        found.setdefault(port, []).append((pin, cell))
+    cells = {}
+    for port in PORTS:
+        name = "clk" if port == "clk_out" else f"code[{port[-1]}]"
+        pins = found.get(name, [])
+        if len(pins) != 1 or not pins[0][0].endswith("/A") or not re.fullmatch(r"sky130_fd_sc_hd__(clk)?buf_\d+", pins[0][1]):
+            raise RuntimeError(f"the routed decoder hangs {pins} on {name}, where the macro's simulation needs one buffer input")
+        cells[port] = pins[0][1]
+    return cells
 
 
 def slack(text, name):
@@ -144,39 +239,53 @@ def main():
     for tool in ("ngspice", "openroad", "yosys", "make"):
         if shutil.which(tool) is None:
             raise RuntimeError(f"{tool} is not installed")
+    _, netlist = bench.header()
+    if "boophase" not in bench.extracted(netlist):
+        raise RuntimeError(f"{netlist} holds no extracted boophase macro")
     shutil.rmtree(WORK, ignore_errors=True)
     WORK.mkdir(parents=True)
 
+    # clk_out and code at the decoder's pins, from the extracted macro with the inputs that the flow
+    # first places on them
+    edges = {corner: macro_edges(corner, netlist, FIRST_LOADS) for corner in MACRO_CORNERS}
+    variables = constraints(edges)
+
     # flow
-    delays = input_delays({"slow": FIRST_PIN_PF, "fast": FIRST_PIN_PF}, "nominal")
-    print(f"flow constraints, with a {1e3 * FIRST_PIN_PF:.1f} fF pin: code input delay "
-          f"{delays['CODE_DELAY_MIN_NS']:.4f} to {delays['CODE_DELAY_MAX_NS']:.4f} ns")
     make = ["make", "-j1", "-C", os.environ["FLOW_HOME"], f"DESIGN_CONFIG={FLOW / 'config.mk'}", f"WORK_HOME={ORFS}",
             "route"]
-    run(make, WORK / "flow.log", constraints(delays))
+    run(make, WORK / "flow.log", variables)
     violations = route_violations()
 
-    # input delays with the routed pins
-    pins = {"slow": bench.value(openroad("pins", "slow", {}), "code_pin_max_pf"),
-            "fast": bench.value(openroad("pins", "fast", {}), "code_pin_min_pf")}
-    delays = input_delays(pins, "routed")
+    # the macro again where repair has changed the decoder's inputs
+    cells = routed_loads(openroad("pins", "slow_cold", {}))
+    if cells != FIRST_LOADS:
+        print(f"the routed inputs {cells} differ from the first ones, so the macro is simulated again with them")
+        edges = {corner: macro_edges(corner, netlist, cells) for corner in MACRO_CORNERS}
+        variables = constraints(edges)
 
-    # timing
+    # timing, each Liberty alone
     slacks = {}
     outputs = {}
-    for corner in TRANSISTORS:
-        text = openroad("timing", corner, delays)
+    for corner in TIMING_CORNERS:
+        text = openroad("timing", corner, variables)
         slacks[corner] = {name: slack(text, f"{name}_slack_ns") for name in ("setup", "hold", "code_hold")}
         outputs[corner] = (bench.value(text, "output_min_ns"), bench.value(text, "output_max_ns"))
 
-    print(f"code pin load: {1e3 * pins['slow']:.2f} fF slow, {1e3 * pins['fast']:.2f} fF fast, beside 10 fF of wire")
-    for key, value in delays.items():
-        print(f"{key.lower()} = {value:.4f}")
+    for corner, figures in edges.items():
+        print(f"extracted macro at {corner}: clk_p to clk_out {figures['clock'][0]:.4f} to {figures['clock'][1]:.4f} ns, "
+              f"clk_out to code {figures['code'][0]:.4f} to {figures['code'][1]:.4f} ns, code 20-80 % edges "
+              f"{figures['code_slew'][0]:.4f} to {figures['code_slew'][1]:.4f} ns, clk_out 20-80 % rise "
+              f"{figures['clock_slew'][0]:.4f} to {figures['clock_slew'][1]:.4f} ns")
+        print(f"clk_out_delay_{corner}_ns = {figures['clock'][1]:.4f}")
+        print(f"code_delay_{corner}_ns = {figures['code'][1]:.4f}")
+    print("loads of the macro's pins: " + ", ".join(f"{port} one {cells[port]} input and {WIRE_FF[port]} fF" for port in PORTS))
+    for key, value in variables.items():
+        print(f"{key.lower()} = {value}")
     for corner, figures in slacks.items():
         for name, value in figures.items():
             print(f"{name}_slack_{corner}_ns = {value:.4f}")
     for corner, (early, late) in outputs.items():
-        print(f"clk to phase and bubble at the {corner} corner: {early:.4f} to {late:.4f} ns")
+        print(f"clk_out to phase and bubble at the {corner} corner: {early:.4f} to {late:.4f} ns")
     print(f"setup_slack_ns = {min(figures['setup'] for figures in slacks.values()):.4f}")
     print(f"hold_slack_ns = {min(figures['hold'] for figures in slacks.values()):.4f}")
     print(f"route_violations = {violations}")
@@ -186,6 +295,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (RuntimeError, OSError, KeyError, ValueError) as error:
+    except (RuntimeError, OSError, KeyError, ValueError, IncompleteResult) as error:
         print(f"flow: {error}")
         sys.exit(1)

@@ -1,19 +1,13 @@
 read_liberty $::env(TIMING_LIB)
 read_db $::env(TIMING_ODB)
 
-# input pins that the routed netlist hangs on code, the capture flip-flops' load
+# the input pins that the routed netlist hangs on code and clk, which load the macro's pins
 if { $::env(TIMING_STEP) == "pins" } {
-  set caps {}
-  foreach port [get_ports code*] {
+  foreach port [get_ports {code* clk}] {
     foreach pin [get_pins -of_objects [get_nets [get_full_name $port]]] {
-      set cell [get_name [get_lib_cells -of_objects [get_cells -of_objects $pin]]]
-      set cap [get_property [get_lib_pins $cell/[get_property $pin lib_pin_name]] capacitance]
-      puts "[get_full_name $port]: [get_full_name $pin] ($cell) $cap pF"
-      lappend caps $cap
+      puts "port [get_full_name $port]: [get_full_name $pin] [get_name [get_lib_cells -of_objects [get_cells -of_objects $pin]]]"
     }
   }
-  puts "code_pin_max_pf = [tcl::mathfunc::max {*}$caps]"
-  puts "code_pin_min_pf = [tcl::mathfunc::min {*}$caps]"
   exit
 }
 
@@ -36,6 +30,6 @@ puts "setup_slack_ns = [format %.4f [sta::worst_slack -max]]"
 puts "hold_slack_ns = [format %.4f [sta::worst_slack -min]]"
 puts "code_hold_slack_ns = [format %.4f [get_property [find_timing_paths -from [get_ports code*] -path_delay min] slack]]"
 
-# clk_out to phase and bubble: the required times are 1.6 ns (late) and 0 (early) after the clock edge
+# clk to phase and bubble: the required times are 1.6 ns (late) and 0 (early) after the clock edge
 puts "output_max_ns = [format %.4f [expr {1.6 - [get_property [find_timing_paths -to [get_ports {phase* bubble}] -path_delay max] slack]}]]"
 puts "output_min_ns = [format %.4f [get_property [find_timing_paths -to [get_ports {phase* bubble}] -path_delay min] slack]]"
