@@ -31,10 +31,12 @@ MACRO_CORNERS = {"ss_hot": ("ss", 1.62, 125, "high"), "ss_cold": ("ss", 1.62, -4
 LATE = ("ss_hot", "ss_cold")
 EARLY = ("ff_cold",)
 
-# The decoder is timed with each Liberty alone: the slow one at both temperature ends, which the
-# kit gives at 1.60 V, and the fast one.
-TIMING_CORNERS = {"slow_hot": "sky130_fd_sc_hd__ss_100C_1v60.lib", "slow_cold": "sky130_fd_sc_hd__ss_n40C_1v60.lib",
-                  "fast": "sky130_fd_sc_hd__ff_n40C_1v95.lib"}
+# The decoder is timed with each Liberty alone, the slow one at both temperature ends (the kit gives
+# it at 1.60 V) and the fast one, against the macro's edges at the same corner: the decoder and the
+# macro share the die.
+TIMING_CORNERS = {"slow_hot": ("sky130_fd_sc_hd__ss_100C_1v60.lib", "ss_hot"),
+                  "slow_cold": ("sky130_fd_sc_hd__ss_n40C_1v60.lib", "ss_cold"),
+                  "fast": ("sky130_fd_sc_hd__ff_n40C_1v95.lib", "ff_cold")}
 
 # The decoder's input cells on the macro's pins, first as the flow places them (buffer_ports' buf_2 on
 # each input, the clock tree's root buffer on clk), then as the routed block has them, and the wire
@@ -171,15 +173,13 @@ def macro_edges(corner, netlist, cells):
             "clock_slew": (1e9 * min(clock_rises), 1e9 * max(clock_rises))}
 
 
-def constraints(edges):
-    """The SDC's figures: code's latest delay and slowest edge over the slow corners, its earliest
-    delay and fastest edge at the fast corner, and clk_out's edge likewise."""
-    figures = {"CODE_DELAY_MAX_NS": max(edges[corner]["code"][1] for corner in LATE),
-               "CODE_DELAY_MIN_NS": min(edges[corner]["code"][0] for corner in EARLY),
-               "CODE_SLEW_MAX_NS": max(edges[corner]["code_slew"][1] for corner in LATE),
-               "CODE_SLEW_MIN_NS": min(edges[corner]["code_slew"][0] for corner in EARLY),
-               "CLK_SLEW_MAX_NS": max(edges[corner]["clock_slew"][1] for corner in LATE),
-               "CLK_SLEW_MIN_NS": min(edges[corner]["clock_slew"][0] for corner in EARLY)}
+def constraints(edges, late, early):
+    """The SDC's figures: code's latest delay and slowest edge over the late corners, its earliest
+    delay and fastest edge over the early ones, and clk_out's edge the same way."""
+    figures = {}
+    for name, key in (("CODE_DELAY", "code"), ("CODE_SLEW", "code_slew"), ("CLK_SLEW", "clock_slew")):
+        figures[f"{name}_MAX_NS"] = max(edges[corner][key][1] for corner in late)
+        figures[f"{name}_MIN_NS"] = min(edges[corner][key][0] for corner in early)
     return {key: f"{value:.4f}" for key, value in figures.items()}
 
 
@@ -192,7 +192,7 @@ def run(command, log, variables):
 
 
 def openroad(step, corner, variables):
-    variables = dict(variables, TIMING_STEP=step, TIMING_LIB=str(LIBERTY_DIR / TIMING_CORNERS[corner]),
+    variables = dict(variables, TIMING_STEP=step, TIMING_LIB=str(LIBERTY_DIR / TIMING_CORNERS[corner][0]),
                      TIMING_ODB=str(ORFS / "results" / STEPS / "5_route.odb"), TIMING_SDC=str(FLOW / "decoder.sdc"),
                      TIMING_RC_RULES=str(Path(os.environ["FLOW_HOME"]) / "platforms" / "sky130hd" / "rcx_patterns.rules"))
     command = ["openroad", "-no_init", "-no_splash", "-threads", "1", "-exit", str(FLOW / "timing.tcl")]
@@ -248,9 +248,11 @@ def main():
     # clk_out and code at the decoder's pins, from the extracted macro with the inputs that the flow
     # first places on them
     edges = {corner: macro_edges(corner, netlist, FIRST_LOADS) for corner in MACRO_CORNERS}
-    variables = constraints(edges)
 
-    # flow
+    # flow, which repairs all its corners against one set of constraints: the latest over the slow
+    # corners and the earliest at the fast one
+    variables = constraints(edges, LATE, EARLY)
+
     make = ["make", "-j1", "-C", os.environ["FLOW_HOME"], f"DESIGN_CONFIG={FLOW / 'config.mk'}", f"WORK_HOME={ORFS}",
             "route"]
     run(make, WORK / "flow.log", variables)
@@ -261,13 +263,14 @@ def main():
     if cells != FIRST_LOADS:
         print(f"the routed inputs {cells} differ from the first ones, so the macro is simulated again with them")
         edges = {corner: macro_edges(corner, netlist, cells) for corner in MACRO_CORNERS}
-        variables = constraints(edges)
 
-    # timing, each Liberty alone
+    # timing, each Liberty alone with the macro's edges at the same corner
     slacks = {}
     outputs = {}
-    for corner in TIMING_CORNERS:
-        text = openroad("timing", corner, variables)
+    timed = {}
+    for corner, (_, macro) in TIMING_CORNERS.items():
+        timed[corner] = constraints(edges, [macro], [macro])
+        text = openroad("timing", corner, timed[corner])
         slacks[corner] = {name: slack(text, f"{name}_slack_ns") for name in ("setup", "hold", "code_hold")}
         outputs[corner] = (bench.value(text, "output_min_ns"), bench.value(text, "output_max_ns"))
 
@@ -279,8 +282,9 @@ def main():
         print(f"clk_out_delay_{corner}_ns = {figures['clock'][1]:.4f}")
         print(f"code_delay_{corner}_ns = {figures['code'][1]:.4f}")
     print("loads of the macro's pins: " + ", ".join(f"{port} one {cells[port]} input and {WIRE_FF[port]} fF" for port in PORTS))
-    for key, value in variables.items():
-        print(f"{key.lower()} = {value}")
+    print("flow constraints: " + ", ".join(f"{key.lower()} {value}" for key, value in variables.items()))
+    for corner, figures in timed.items():
+        print(f"timing constraints at {corner}: " + ", ".join(f"{key.lower()} {value}" for key, value in figures.items()))
     for corner, figures in slacks.items():
         for name, value in figures.items():
             print(f"{name}_slack_{corner}_ns = {value:.4f}")

@@ -6,25 +6,22 @@ module decoder (
     output logic       bubble
 );
 
+    // Johnson word, code[0] is the I channel. Read from code[0] to code[3], a valid word changes
+    // level once at most, and each state sets the phase bits as below: one level of exclusive-or
+    // and one of and-or ahead of the registers' load-or-hold choice.
+    logic [2:0] changes;
     logic [2:0] decoded;
     logic       valid;
 
-    // johnson word, code[0] is the I channel
-    always_comb begin
-        valid = 1'b1;
-        decoded = 3'd0;
-        case (code)
-            4'b0111: decoded = 3'd0;
-            4'b1111: decoded = 3'd1;
-            4'b1110: decoded = 3'd2;
-            4'b1100: decoded = 3'd3;
-            4'b1000: decoded = 3'd4;
-            4'b0000: decoded = 3'd5;
-            4'b0001: decoded = 3'd6;
-            4'b0011: decoded = 3'd7;
-            default: valid = 1'b0;
-        endcase
-    end
+    assign changes = code[2:0] ^ code[3:1];
+    assign valid = !(changes[0] && changes[1] || changes[1] && changes[2] || changes[0] && changes[2]);
+
+    // states 4 to 7 hold code[2] low
+    assign decoded[2] = !code[2];
+    // states 2, 3, 6 and 7 have code[0] and code[2] apart
+    assign decoded[1] = code[0] ^ code[2];
+    // odd states change level between code[1] and code[2], or not at all
+    assign decoded[0] = !changes[0] && !changes[2];
 
     always_ff @(posedge clk) begin
         if (!rst_n) begin
