@@ -30,12 +30,17 @@ PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 # the drawn macro and each of its blocks, build/layout/*.gds, the macro's abstract written by Magic,
-# and the decoder for the whole-circuit runs
-layout: setup $(DECODER_VVP)
+# and the decoder for the whole-circuit runs; the drawing is made again only when a drawing script
+# or a netlist is newer than the abstract, which is written last
+LAYOUT_STAMP := build/layout/boophase.lef
+
+layout: setup $(DECODER_VVP) $(LAYOUT_STAMP)
+
+$(LAYOUT_STAMP): $(wildcard layout/*.py) layout/lef.tcl $(wildcard circuits/*.sp) | $(VENV)/ready
 	python3 layout/macro.py
-	rm -f build/layout/boophase.lef
+	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/lef.tcl > build/layout/lef.log 2>&1
-	grep -q "^MACRO boophase" build/layout/boophase.lef
+	grep -q "^MACRO boophase" $@
 
 # the phasor turn at one corner, with the code sequence of the 100 mV run
 phasor: setup layout

@@ -50,7 +50,7 @@ WIRE_FF = dict({f"code{bit}": 10 for bit in range(4)}, clk_out=40)
 AMPLITUDE = 0.1
 SECTORS = (202.5, 22.5)
 # steps start 0.35 ns after a falling (sampling) clock edge, as in the decision bench
-START = bench.FIRST_FALL + bench.PERIOD + 0.35e-9
+START = bench.FIRST_FALL + 0.35e-9
 STEPS_RUN = 3
 # a decision reaches the code pins on the second clk_out edge after its step begins
 FIRST_JUDGED = START + 1.5 * bench.PERIOD
