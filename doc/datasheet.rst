@@ -192,7 +192,9 @@ schematic, the model, or the routed decoder.
      - sign-off
    * - wrong decisions at 1 mV after full-scale decisions of the same sign, noiseless
      - 0
-     - 0
+     - fails at ss_hot on channels 1 and 3: after a full-scale decision the comparator leans
+       against it by about the 1 mV step; 0 at ss_cold (the decision bench's own sequence counts
+       0 at both)
      - ss_hot, ss_cold
      - extracted macro
      - sign-off
@@ -250,12 +252,18 @@ schematic, the model, or the routed decoder.
      - none (RTL)
      - RTL
      - sign-off
-   * - decoder setup and hold slack, 5 % derate
+   * - decoder setup and hold slack, 5 % derate, code and clk_out from the extracted macro
      - 0 ns
-     - 0.175 ns and 0.056 ns
-     - slow and fast Liberty
+     - 0.136 ns and 0.067 ns
+     - slow Liberty at -40 C (setup), fast Liberty (hold)
      - routed decoder
-     - sign-off
+     - sign-off of 347f3a3
+   * - the same setup slack at the slow Liberty at -40 C alone (project's own row)
+     - 0 ns
+     - 0.136 ns
+     - slow Liberty at -40 C
+     - routed decoder
+     - sign-off of 347f3a3
    * - decoder routing violations
      - 0
      - 0
@@ -378,8 +386,8 @@ launched by the capture flip-flops on the rising edge of clk_out that follows th
 edge of clk_p, and the decoder registers its phase one clk_out edge later, so code follows the
 sampling edge by one clock and phase by two. clk_out runs through a delay line that places its
 rising edge near the middle of the comparators' output window at every corner. Receivers must
-time code and phase from clk_out, never from clk_p: at ss_hot code changes about 2.0 ns after the
-sampling edge, near the next one.
+time code and phase from clk_out, never from clk_p: at ss_hot code changes about 2.1 ns after the
+sampling edge, past the next one.
 
 .. list-table::
    :header-rows: 1
@@ -391,11 +399,13 @@ sampling edge, near the next one.
      - ff_cold
      - source
    * - rising clk_p to rising clk_out
-     - 0.375 ns
-     - 0.524 ns
-     - 0.485 ns
-     - 0.274 ns
-     - model bench (schematic blocks around the extracted core, no wire between blocks)
+     - not given
+     - 0.757 ns
+     - 0.738 ns
+     - 0.405 ns
+     - flow bench (extracted macro, from the zero crossing of clk_p - clk_n at the pins to clk_out
+       at vdd/2, clk_out into a sky130_fd_sc_hd__clkbuf_8 input and 40 fF), sign-off run of
+       347f3a3; the flow bench does not simulate tt
    * - capture setup window (last data edge to clk_out)
      - 0.962 ns
      - 1.049 ns
@@ -417,22 +427,35 @@ trip point; a channel nearer its trip point decides later, and its edge may fall
    :header-rows: 1
 
    * - interval
-     - fast (ff, -40 C)
-     - slow (ss, 125 C)
+     - ff_cold
+     - ss_hot
+     - ss_cold
      - source
-   * - rising clk_out to code[3:0]
-     - 0.095 ns or more
-     - 0.189 ns or less
-     - flow bench: ngspice runs of the capture flip-flop with the decoder's routed pin and 10 fF
+   * - rising clk_out to code[3:0], both edges
+     - 0.155 to 0.164 ns
+     - 0.306 to 0.313 ns
+     - 0.335 to 0.349 ns
+     - flow bench: extracted macro, each code bit into a sky130_fd_sc_hd__buf_2 input and 10 fF,
+       clk_out into a sky130_fd_sc_hd__clkbuf_8 input and 40 fF
+   * - 20 to 80 % edges of code[3:0] and of rising clk_out
+     - 0.035 to 0.039 ns and 0.102 ns
+     - 0.057 to 0.060 ns and 0.151 ns
+     - 0.053 to 0.059 ns and 0.176 ns
+     - the same runs
    * - rising clk_out to phase[2:0] and bubble
-     - 0.384 ns or more
-     - 1.306 ns or less
-     - flow bench: OpenSTA on the routed decoder, 5 % derate, propagated clock (Liberty of
-       ff_n40C_1v95 and ss_100C_1v60)
+     - 0.395 to 0.474 ns
+     - 1.171 to 1.375 ns
+     - 1.208 to 1.464 ns
+     - flow bench: OpenSTA on the routed decoder, 5 % derate, propagated clock, with the Liberty of
+       ff_n40C_1v95, ss_100C_1v60 and ss_n40C_1v60 and the macro's edges of the same column
 
-The decoder's flow constrains code[3:0] with those clock-to-output times as its minimum and
-maximum input delays against clk_out, rst_n with 0 to 0.8 ns, and its outputs for a receiving
-register on clk_out with 0.4 ns of setup and 10 fF of load.
+These are from the sign-off run of commit 347f3a3. The decoder's flow constrains code[3:0] with the latest of
+those delays and slowest edges at ss_hot and ss_cold as its maximum input delays and transitions
+against clk_out, the earliest at ff_cold as its minimum, and clk's transition with clk_out's edge
+the same way; each Liberty is then timed against the macro's edges of its own column. rst_n is
+constrained with 0 to 0.8 ns (its input buffer is a delay cell, which keeps its hold clear of the
+decoder's clock tree), and the outputs for a receiving register on clk_out with 0.4 ns of
+setup and 10 fF of load.
 
 Power
 -----
@@ -641,11 +664,10 @@ What is not verified
   clock-to-output time (291.5 ps at ss_hot against the plan's 200 ps), the converter's delay (264.6
   ps at ss_cold against 250 ps) and the bias mirrors' output error (6.7 % at ff_cold against the
   project's 5 %). The whole-circuit rows that include them are met on the extracted macro.
-- The flow bench times code[3:0] from the schematic flip-flop (0.189 ns at most from clk_out at ss
-  125 C under a 100 ps clock ramp) for the decoder's input delays. The drawn flip-flop is slower
-  (291.5 ps at ss_hot under the 120 ps 20 to 80 % ramp of its own row), so the decoder's input delay
-  is about 0.1 ns short there; its 0.175 ns of setup slack would cover that by estimate, but the
-  decoder was not timed against the drawn flip-flop.
+- The decoder is timed against the extracted macro at ss_hot, ss_cold and ff_cold, each against the
+  kit's Liberty nearest that corner (ss_100C_1v60, ss_n40C_1v60, ff_n40C_1v95: 1.60 V where the
+  transistors' slow corner is at 1.62 V, and 100 C where it is at 125 C). Its timing at tt and
+  the wire between the macro and the decoder beyond the 10 fF and 40 fF allowed are not simulated.
 - The mismatch, offsets, slope and model_seeds benches simulate schematic blocks, and the model
   bench schematic blocks around the extracted core; none of them carries the macro's wire loads
   between blocks (the buffer outputs' 80 fF outside the core among them).

@@ -9,7 +9,7 @@ the plan and the change, which gave D1 to D5. The plan's sections on the whole m
 trim and the run time were reviewed once more in the same way, which gave T1 to T6, and a review
 of the signed-off design and its runs gave N1 to N8, and its CI run N9. A look at the
 waveforms of the whole circuit after a full-scale step and a review of the two-core CI gave F1
-to F4, and the runs of the drawn macro gave G1 to G4. This table keeps each finding with its
+to F4, the runs of the drawn macro gave G1 to G4, and the decoder's timing against it H1. This table keeps each finding with its
 failing case, its fix in the design and the bench or test that covers it. "Open" means that the
 covering part is not built yet.
 
@@ -424,3 +424,9 @@ covering part is not built yet.
      - none yet: each is open in signoff/pending with its attempts in the design notes (Rows
        of the drawn blocks); the whole-circuit rows that include them are met.
      - capture_clk_to_q, cml_to_cmos_delay and bias_output_error in the blocks' configurations
+   * - H1
+     - The routed decoder, timed at ss_n40C_1v60 with the drawn macro's code delay (0.349 ns),
+       had -0.366 ns of setup slack.
+     - serious
+     - Decode as equations, no half adders, slow cells kept out, repair at both slow ends.
+     - decoder_setup_slack_cold (flow bench)

@@ -44,7 +44,10 @@ signoff/macro.toml ended SIGNOFF PASS; the configurations of the drawn blocks en
 (input buffer, delay line) or SIGNOFF OPEN (bias, converter, flip-flop, each with its one row open
 in signoff/pending). Later commits change documents, the wording of signoff/pending, and the code
 in two refactors whose fresh-clone CI run (2a81a16, under the CPU table) gave the same verdicts and
-an identical values.csv.
+an identical values.csv. The decoder's rows are from the fresh-clone CI run of 347f3a3, where the
+flow bench times the decoder against the extracted macro's code and clk_out edges at the slow
+Liberty of both temperature ends and the fast one. The decoder is written as its equations since
+9ba38de, with the same function; the logic rows held in that run.
 
 The whole macro is drawn (layout/macro.py) and passes the kit's KLayout deck, Magic's rules,
 netgen and signoff's LEF check in its own configuration. The whole-circuit benches (phasor,
@@ -71,7 +74,7 @@ from.
 | worst phase accuracy at 600 mV over the 20 mismatch samples (outside CI) | 10 deg (input range) | 2.5 deg | | 0.6 to 2.5 | schematic core | `make mismatch-range`, 0f0702d (before the front-end repair) |
 | clock-edge-to-decision skew at 10 mV, every corner | at most 100 ps | 12.3 ps | ss_hot | 6.6 to 12.3 | extracted macro | CI, 2e78df2 |
 | wrong decisions at 1 mV after full-scale opposite decisions, slow | at most 0 | 0 | ss_hot, ss_cold | 0 to 0 | extracted macro, noiseless | CI, 2e78df2 |
-| wrong decisions at 1 mV after full-scale decisions of the same sign, slow (project's own row) | at most 0 | 0 | ss_hot, ss_cold | 0 to 0 | extracted macro, noiseless | CI, 2e78df2 |
+| wrong decisions at 1 mV after full-scale decisions of the same sign, slow (project's own row) | at most 0 | fails at ss_hot on channels 1 and 3: after a full-scale decision the comparator leans against it by about the 1 mV step; 0 at ss_cold (the decision bench's own sequence counts 0 at both) | ss_hot | | extracted macro, noiseless | CI, 2e78df2 |
 | front-end residual at the pins at the latching instant after a full-scale step to zero, slow (project's own row, plan budget) | at most 0.3 mV | 0.239 mV | ss_hot | 0.177 to 0.239 | extracted macro | CI, 2e78df2 |
 | the same at every corner (stretch) | at most 0.3 mV | 0.239 mV | ss_hot | 0.155 to 0.239 | extracted macro | CI, 2e78df2 |
 | phase accuracy at 59.94 MHz by code density, every corner | at most 10 deg | 0.44 deg | ss_hot, ss_cold | 0.18 to 0.44 | model, parameters from schematic blocks around the extracted core | CI, 2e78df2 |
@@ -79,9 +82,10 @@ from.
 | model against the trip angles of the same mismatch sample, three samples (project's own row) | at most 3 deg | 0.6 deg | sample 1 | 0.3 to 0.6 | model and schematic blocks | CI, 2e78df2 |
 | failures of the self-checking decoder bench | at most 0 | 0 | | | RTL | CI, 2e78df2 |
 | unknown decoder outputs after reset | at most 0 | 0 | | | RTL | CI, 2e78df2 |
-| worst setup slack of the routed decoder, slow and fast corners | at least 0 ns | 0.175 ns | slow | | routed decoder | CI, 2e78df2 |
-| worst hold slack of the routed decoder, slow and fast corners | at least 0 ns | 0.056 ns | fast | | routed decoder | CI, 2e78df2 |
-| routing violations of the decoder | at most 0 | 0 | | | routed decoder | CI, 2e78df2 |
+| worst setup slack of the routed decoder, slow Liberty at 100 C and -40 C and fast Liberty, code and clk_out from the extracted macro | at least 0 ns | 0.136 ns | slow, -40 C | 0.136 to 0.937 | routed decoder, extracted macro | CI, 347f3a3 |
+| the same at the slow Liberty at -40 C alone (project's own row) | at least 0 ns | 0.136 ns | slow, -40 C | | routed decoder, extracted macro | CI, 347f3a3 |
+| worst hold slack of the routed decoder, the same corners | at least 0 ns | 0.067 ns | fast | 0.067 to 0.215 | routed decoder, extracted macro | CI, 347f3a3 |
+| routing violations of the decoder | at most 0 | 0 | | | routed decoder | CI, 347f3a3 |
 | capture setup window (project's own row, plan margin) | at least 0.5 ns | 0.934 ns | ff_cold | 0.934 to 1.164 | extracted macro | CI, 2e78df2 |
 | capture hold window (project's own row, plan margin) | at least 0.5 ns | 0.670 ns | ss_cold | 0.670 to 0.849 | extracted macro | CI, 2e78df2 |
 | slope of each combined channel at its crossing, 600 mV over 100 mV (project's own stretch row) | at least 0.4 | 0.477 | ff_cold | 0.477 to 0.740 | schematic blocks | CI, 2e78df2 |
@@ -240,7 +244,7 @@ everything that failed is on the list of open items, signoff/pending, which CI p
 | agreement | command | the model's parameters and the transistor phasor turn at 100 mV, both on the extracted macro, and the model run on the same turn | 9.1 min, tt |
 | model_seeds | command | the model bench's parameters and the mismatch bench's eight trip angles in one transient of the same mismatch sample, and the model on a slow turn of 3600 clocks (0.1 deg a clock) | 1.0 min a sample, 3 samples |
 | logic | command, no corners | Icarus: tb/decoder_tb.sv (every valid word after every word, every bubble, reset from every state, a turning phasor from the model) and tb/reset_tb.sv (no unknown output at any clock edge after reset) | under 1 s |
-| flow | command, no corners | ngspice runs of the capture flip-flop at ss 125 C and ff -40 C for code's input delays against clk_out, the stock OpenROAD flow for sky130hd with slow and fast repair, and OpenSTA at each corner with a 5 % derate and the propagated clock | 0.9 min |
+| flow | command, no corners | the extracted macro at ss_hot, ss_cold and ff_cold (I and Q at sector centres 180 deg apart in alternate clocks, each code bit into the routed decoder's input cell and 10 fF, clk_out into its clock-tree root and 40 fF) for clk_p to clk_out, clk_out to code and their 20-80 % edges; the stock OpenROAD flow for sky130hd, repaired at the slow Liberty of both temperature ends and the fast one; OpenSTA with each Liberty alone against the macro's edges at the same corner, 5 % derate, propagated clock | 3.5 min |
 | core_delay | command (core configuration) | the core alone, driven from 405 ohm at vdd - 0.3 V and loaded by converter input pairs, with the clock converter's input pair and its 10 fF wire estimate on the first clock stage's outputs; the decisions made within a clock period of eight 10 mV steps, each channel's clock-edge-to-decision delay, and the slowest 20-80 % rise and 80-20 % fall of the latch clock (latchp - latchn) over 16 clock periods | 0.5 min a corner |
 | macro | deck (macro configuration) | the extracted macro with the pins' 50 ohm sources at about 100 mV, I and Q at the eight sector centres in turn for three clocks each; the code bits read at the end of each sector against the code table | 1.1 min, tt |
 | buffer_gain | deck (input buffer configuration) | the extracted buffer from 50 ohm sources at 1.1 V with 50 uA into its diode; dc differential gain | seconds a corner |
@@ -266,12 +270,14 @@ signoff/ are at least three times the longest run on a loaded machine: the worki
 429de4d with eleven runs sharing the 8 cores took up to 14.2 min (decision, against 45), 10.4 min
 (phasor, against 35), 13.5 min (agreement, against 45) and 4.6 min (front_end, against 20); in CI
 the model bench took 2.2 min against 30, model_seeds 1.0 against 15, mismatch 0.4 against 20,
-flow 0.9 against 10, core_delay 0.5 against 5, and the macro bench 1.1 min against 10.
+flow 3.5 against 30 (CI run of 347f3a3), core_delay 0.5 against 5, and the macro bench 1.1 min against 10.
 
 | run | wall time | CPU time (user and system) |
 |---|---|---|
 | `bash .ci/run` in a fresh clone of commit 2e78df2, shared beside it, 8 cores, `/usr/bin/time -v` | 25.7 min | 135.9 min (8,051 s user, 102 s system); exit 0 |
 | `bash .ci/run` in a fresh clone of commit ad4c152 (documents since 2e78df2), the same way | 30.2 min | 156.0 min (9,241 s user, 117 s system); exit 0, the same verdicts, boophase's values.csv identical to 2e78df2's |
+| `bash .ci/run` in a fresh clone of commit 9ba38de (the flow bench on the extracted macro, the decoder mended), shared beside it, 8 cores, `/usr/bin/time -v` | 35.3 min | 181.4 min (10,743 s user, 140 s system); exit 0, every configuration PASS or OPEN as before, boophase's rows as 2e78df2's but for the decoder's |
+| `bash .ci/run` in a fresh clone of commit 347f3a3 (the drawing made once, the flow bench's macro runs a clock shorter), the same way | 34.5 min | 181.6 min (10,755 s user, 140 s system); exit 0, the same verdicts, boophase's values.csv identical to 9ba38de's; 1.6 CPU minutes over the 180 of a two-core machine, open in signoff/pending |
 | `bash .ci/run` in a fresh clone of commit 2a81a16 (two refactors that leave the drawn GDS and the benches' outputs unchanged), the same way | 32.5 min | 171.1 min (10,140 s user, 127 s system); exit 0, the same verdicts, boophase's values.csv identical to 2e78df2's; the phasor runs took up to 9.8 min and decision up to 10.5 min |
 | of it (2e78df2), `signoff run signoff/boophase.toml`: rows / planted faults | 17.2 min / 4.1 min | |
 | of it (2e78df2), `signoff run signoff/macro.toml`: DRC, LVS and pex / row / planted fault | 0.7 min / 1.1 min / 0.3 min | |
@@ -290,6 +296,11 @@ at tt. The same work took 136, 156 and 171 CPU minutes in three fresh-clone runs
 with no other work on it, so the margin to the 180 minutes is thin; at two runs at a time, 171 CPU
 minutes come to about 86 minutes of wall time, inside CI's 120 (an estimate; no run was pinned to
 two cores). Every time-out is at least three times the longest run of the slowest of those runs.
+The flow bench on the extracted macro added about 2.6 CPU minutes (3.5 min against 0.9), and the
+two fresh-clone runs of 9ba38de and 347f3a3 took 181.4 and 181.6 CPU minutes, 1 % over the 180;
+at two runs at a time that is about 91 minutes of wall time (an estimate, as above). Drawing the
+layout once in place of once a configuration did not show in the second run. The overrun is
+open in signoff/pending (ci_cpu_budget).
 
 ## Layout of the project
 
